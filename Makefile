@@ -1,0 +1,37 @@
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS = ldo_bias ldo_enable_clamp ldo_mode_mirror ldo_error_amp ldo_pass ldo_current_limit
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+
+# sizing counts, fixed so that one run ends within 45 minutes on eight cores
+SIZING_SEED = 2026
+SIZING_POPULATION = 40
+SIZING_GENERATIONS = 30
+SIZING_WORKERS = 8
+
+.PHONY: all netlists test signoff sizing sizing-timing clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 even when it writes nothing, so the netlist's presence is checked
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt $*' $@
+
+test: netlists
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/ldo.toml
+
+sizing-timing: netlists
+	python3 -m sizing --time-one
+
+sizing: netlists
+	python3 -m sizing --seed $(SIZING_SEED) --population $(SIZING_POPULATION) \
+		--generations $(SIZING_GENERATIONS) --workers $(SIZING_WORKERS) --record runs/sizing
+
+clean:
+	rm -rf build

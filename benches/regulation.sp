@@ -1,0 +1,41 @@
+settled output at 0.5 and 2 mA in high speed, then at 0.5 and 0 mA in low power
+
+.include spice/ldo.spice
+
+* supply, reference and pins through their source impedance
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsupply supply vin 0.2
+vreference reference 0 0.9
+rreference reference vref 10k
+ven en_drive 0 pwl(0 0 2u 0 2.01u {vdd})
+ren en_drive en 1k
+vmode mode_drive 0 pwl(0 {vdd} 62u {vdd} 62.01u 0)
+rmode mode_drive mode 1k
+
+* 1 nF of mim decoupling; load in mA, with 1 us edges, fading out below 50 mV
+xcout vout 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=550 m=550
+vload load_setting 0 pwl(0 0.5 31u 0.5 32u 2 51u 2 52u 0.5 101u 0.5 102u 0)
+bload vout 0 i = 1m * v(load_setting) * tanh(v(vout) / 0.02)
+
+xdut vin 0 vref en mode vout ldo
+
+.control
+save v(vout)
+tran 20n 250u
+
+* mode falls at 62 us with 0.5 mA still drawn, and the load leaves at 101 us
+meas tran high_half_min min v(vout) from=25u to=30u
+meas tran high_half_max max v(vout) from=25u to=30u
+meas tran high_full_min min v(vout) from=45u to=50u
+meas tran high_full_max max v(vout) from=45u to=50u
+meas tran low_half_min min v(vout) from=90u to=100u
+meas tran low_half_max max v(vout) from=90u to=100u
+meas tran low_none_min min v(vout) from=230u to=250u
+meas tran low_none_max max v(vout) from=230u to=250u
+compose lows values $&high_half_min $&high_full_min $&low_half_min $&low_none_min
+compose highs values $&high_half_max $&high_full_max $&low_half_max $&low_none_max
+let vout_min_v = minimum(lows)
+let vout_max_v = maximum(highs)
+print vout_min_v vout_max_v
+.endc
+.end

@@ -1,0 +1,34 @@
+* dual-mode ldo, top level
+
+.subckt ldo vin gnd vref en mode vout
+xregulator vin gnd vref en mode vout fb fb ldo_regulator
+.ends
+
+* The feedback net is brought out as two ports so that the stability benches can break the loop at fb
+* without a copy of this netlist. The top level ties them.
+.subckt ldo_regulator vin gnd vref en mode vout divider amplifier_input
+
+* bias and enable
+xbias vin gnd en enb iamp ilim hold ldo_bias
+xclamp vin gnd en enb hold gate ldo_enable_clamp
+
+* regulation loop
+xmirror gnd iamp tail mode ldo_mode_mirror
+xamp vin gnd vref amplifier_input tail gate vout ldo_error_amp
+xpass vin gnd gate vout divider ldo_pass
+
+* inrush limit
+xlimit vin gnd gate ilim vout ldo_current_limit
+
+* estimated wire loads between the blocks
+cwire_enb enb gnd 10f
+cwire_hold hold gnd 10f
+cwire_iamp iamp gnd 15f
+cwire_ilim ilim gnd 15f
+cwire_tail tail gnd 10f
+cwire_gate gate gnd 40f
+cwire_divider divider gnd 5f
+cwire_amplifier_input amplifier_input gnd 5f
+cwire_vout vout gnd 60f
+
+.ends

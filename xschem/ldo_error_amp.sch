@@ -1,0 +1,105 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {input pair: gm/Id 13 at 12.5 uA, W L 20 um2 for offset} -60 -260 0 0 0.2 0.2 {}
+T {mirror load: W L 40 um2, gm/Id under 5} -60 -235 0 0 0.2 0.2 {}
+T {L 1 um or more on M2 and M4 for gds} -60 -210 0 0 0.2 0.2 {}
+T {Cc 22 pF, bottom plate on vout: fu 0.8 MHz, slew 1.1 V/us} 400 -60 0 0 0.2 0.2 {}
+T {estimated wire loads} -60 230 0 0 0.2 0.2 {}
+C {iopin.sym} -260 -200 0 0 {name=p1 lab=vin}
+C {iopin.sym} -260 -170 0 0 {name=p2 lab=gnd}
+C {ipin.sym} -260 -140 0 0 {name=p3 lab=vref}
+C {ipin.sym} -260 -110 0 0 {name=p4 lab=fb}
+C {iopin.sym} -260 -80 0 0 {name=p5 lab=tail}
+C {opin.sym} -260 -50 0 0 {name=p6 lab=gate}
+C {iopin.sym} -260 -20 0 0 {name=p7 lab=vout}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=M3
+W=40
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -150 0 1 {name=l1 lab=vin}
+C {lab_pin.sym} 20 -120 0 1 {name=l2 lab=vin}
+C {lab_pin.sym} -20 -120 0 0 {name=l3 lab=mirror}
+C {lab_pin.sym} 20 -90 0 1 {name=l4 lab=mirror}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=M4
+W=40
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -150 0 1 {name=l5 lab=vin}
+C {lab_pin.sym} 220 -120 0 1 {name=l6 lab=vin}
+C {lab_pin.sym} 180 -120 0 0 {name=l7 lab=mirror}
+C {lab_pin.sym} 220 -90 0 1 {name=l8 lab=gate}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 20 0 0 {name=M1
+W=20
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -10 0 1 {name=l9 lab=mirror}
+C {lab_pin.sym} -20 20 0 0 {name=l10 lab=fb}
+C {lab_pin.sym} 20 20 0 1 {name=l11 lab=gnd}
+C {lab_pin.sym} 20 50 0 1 {name=l12 lab=tail}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 20 0 0 {name=M2
+W=20
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -10 0 1 {name=l13 lab=gate}
+C {lab_pin.sym} 180 20 0 0 {name=l14 lab=vref}
+C {lab_pin.sym} 220 20 0 1 {name=l15 lab=gnd}
+C {lab_pin.sym} 220 50 0 1 {name=l16 lab=tail}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=gate}
+C {lab_pin.sym} 400 30 0 0 {name=l18 lab=vout}
+C {parax_cap.sym} 0 300 0 0 {name=C2 gnd=gnd value=15f m=1}
+C {lab_pin.sym} 0 290 0 0 {name=l19 lab=mirror}
+C {parax_cap.sym} 60 300 0 0 {name=C3 gnd=gnd value=20f m=1}
+C {lab_pin.sym} 60 290 0 0 {name=l20 lab=gate}
+C {parax_cap.sym} 120 300 0 0 {name=C4 gnd=gnd value=10f m=1}
+C {lab_pin.sym} 120 290 0 0 {name=l21 lab=tail}
+C {parax_cap.sym} 180 300 0 0 {name=C5 gnd=gnd value=5f m=1}
+C {lab_pin.sym} 180 290 0 0 {name=l22 lab=fb}
+C {parax_cap.sym} 240 300 0 0 {name=C6 gnd=gnd value=5f m=1}
+C {lab_pin.sym} 240 290 0 0 {name=l23 lab=vref}
+C {parax_cap.sym} 300 300 0 0 {name=C7 gnd=gnd value=30f m=1}
+C {lab_pin.sym} 300 290 0 0 {name=l24 lab=vout}
