@@ -18,7 +18,7 @@ vload load_setting 0 dc 0.5
 bload vout 0 i = 1m * v(load_setting) * tanh(v(vout) / 0.02)
 
 * loop broken at fb: the inductor closes it at dc, the capacitor injects the probe
-xdut vin 0 vref en mode vout divider amplifier_input ldo_regulator
+xdut vin 0 vref en mode vout divider amplifier_input gate ldo_regulator
 lbreak divider amplifier_input 1e9
 cinject amplifier_input probe 1
 vprobe probe 0 dc 0 ac 1

@@ -25,6 +25,7 @@ CORNERS = [
     Corner("ff_hot", "ff", 85, 1.95, "low"),
     Corner("ff_hot_low", "ff", 85, 1.6, "high"),
     Corner("ss_cold_low_res", "ss", -40, 1.6, "low"),
+    Corner("ss_hot", "ss", 85, 1.6, "high"),
 ]
 
 GENES = [
@@ -123,7 +124,7 @@ rmode mode_drive mode 1k
 xcout vout 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=550 m=550
 vload load_setting 0 dc 2
 bload vout 0 i = 1m * v(load_setting) * tanh(v(vout) / 0.02)
-xdut vin 0 vref en mode vout divider amplifier_input ldo_regulator
+xdut vin 0 vref en mode vout divider amplifier_input gate ldo_regulator
 lbreak divider amplifier_input 1e9
 cinject amplifier_input probe 1
 vprobe probe 0 dc 0 ac 1
@@ -132,7 +133,7 @@ vprobe probe 0 dc 0 ac 1
 .control
 echo pair_area_um2 = {areas[0]:g}
 echo load_area_um2 = {areas[1]:g}
-save v(vout) v(vin) v(divider) v(amplifier_input) v(xdut.tail) v(xdut.gate) v(xdut.xamp.mirror) {high} {low}
+save v(vout) v(vin) v(divider) v(amplifier_input) v(xdut.tail) v(gate) v(xdut.xamp.mirror) {high} {low}
 
 * high speed at 2 mA: operating point
 op
@@ -140,7 +141,7 @@ let vout_high_speed = v(vout)
 let tail_ua = 1e6 * ({high} + {low})
 let tail_volts = v(xdut.tail)
 let first_headroom = v(xdut.xamp.mirror) - v(xdut.tail)
-let second_headroom = v(xdut.gate) - v(xdut.tail)
+let second_headroom = v(gate) - v(xdut.tail)
 let pair_headroom = (first_headroom + second_headroom - abs(first_headroom - second_headroom)) / 2
 print vout_high_speed tail_ua tail_volts pair_headroom
 
@@ -240,6 +241,7 @@ class LdoProblem:
             ("pm_high_speed", min(worst("pm_hs_light"), worst("pm_hs_full")), 50, "min", 3.0),
             ("pm_low_power", min(worst("pm_lp_none"), worst("pm_lp_half")), 50, "min", 3.0),
             ("psrr", worst("psrr_db"), 36, "min", 4.0),
+            ("fu_slow_hot", figures["ss_hot"]["fu_hs_mhz"], 0.6, "min", 2.0),
             ("output_error", max(errors), 0.02, "max", 1.0),
             ("tail_typical", figures["tt"]["tail_ua"], 30, "max", 1.0),
             ("pair_area", figures["tt"]["pair_area_um2"], 20, "min", 1.0),

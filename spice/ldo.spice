@@ -1,12 +1,12 @@
 * dual-mode ldo, top level
 
 .subckt ldo vin gnd vref en mode vout
-xregulator vin gnd vref en mode vout fb fb ldo_regulator
+xregulator vin gnd vref en mode vout fb fb gate ldo_regulator
 .ends
 
-* The feedback net is brought out as two ports so that the stability benches can break the loop at fb
-* without a copy of this netlist. The top level ties them.
-.subckt ldo_regulator vin gnd vref en mode vout divider amplifier_input
+* The feedback net is brought out as two ports, and the pass gate as one, so that the stability
+* benches can break the loop at fb and probe the gate without a copy of this netlist.
+.subckt ldo_regulator vin gnd vref en mode vout divider amplifier_input gate
 
 * bias and enable
 xbias vin gnd en enb iamp ilim hold ldo_bias

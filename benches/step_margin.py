@@ -1,0 +1,153 @@
+"""Phase margin of a loop from its closed-loop step response.
+
+The file is written by ngspice wrdata: time and value in the first two columns, the first row at the
+step instant holding the settled value before the step. The response is normalised to its final value
+and fitted with a second-order step, A s2(zeta, wn, t) + (1 - A) (1 - exp(-t / tau)). The second term
+takes up a slow doublet, such as the pole of an output held by a resistor and its decoupling, which
+leaves the loop gain only A / (1 - A) over a band above it. The fast part is then the closed loop of a
+two-pole loop of that gain, K / (s^2 + b s + c) with K = A wn^2, b = 2 zeta wn and c = (1 - A) wn^2, and
+the margin is read from that loop. With A = 1 this is the usual relation of zeta to the margin of
+wn^2 / (s (s + 2 zeta wn)).
+
+usage: python3 benches/step_margin.py [FILE]     (default $SIGNOFF_DIR/step_limit.txt)
+"""
+
+import os
+import sys
+
+import numpy as np
+
+MIN_ROWS = 50
+SETTLED_FRACTION = 0.02
+FIT_RMS_LIMIT = 0.03
+RESAMPLE_POINTS = 400
+
+
+class StepError(Exception):
+    pass
+
+
+def read_response(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise StepError(f"cannot read {path}: {error}")
+    if data.shape[0] < MIN_ROWS or data.shape[1] < 2:
+        raise StepError(f"{path}: expected two columns and {MIN_ROWS} rows or more")
+    time, value = data[:, 0], data[:, 1]
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise StepError(f"{path}: values that are not numbers")
+    if np.any(np.diff(time) <= 0):
+        raise StepError(f"{path}: time does not increase")
+    return time - time[0], value
+
+
+def normalise(time, value):
+    settled = time >= 0.9 * time[-1]
+    final = np.mean(value[settled])
+    step = final - value[0]
+    if step == 0 or not np.isfinite(step):
+        raise StepError("no step in the response")
+    response = (value - value[0]) / step
+    if np.ptp(response[settled]) > SETTLED_FRACTION:
+        raise StepError("the response has not settled by the end of the file")
+    return response
+
+
+def second_order_step(zeta, wn, t):
+    """Unit step response of wn^2 / (s^2 + 2 zeta wn s + wn^2), for arrays t."""
+    x = wn * t
+    if zeta < 1 - 1e-6:
+        wd = np.sqrt(1 - zeta * zeta)
+        phase = np.arccos(zeta)
+        return 1 - np.exp(-zeta * x) * np.sin(wd * x + phase) / wd
+    if zeta > 1 + 1e-6:
+        root = np.sqrt(zeta * zeta - 1)
+        fast, slow = zeta + root, zeta - root
+        return 1 + (slow * np.exp(-fast * x) - fast * np.exp(-slow * x)) / (fast - slow)
+    return 1 - np.exp(-x) * (1 + x)
+
+
+def fit_residual(zeta, wn, tau, t, y):
+    """Best amplitude A and the rms residual for one (zeta, wn, tau); tau = 0 means no slow part."""
+    fast = second_order_step(zeta, wn, t)
+    if tau == 0:
+        return 1.0, np.sqrt(np.mean((y - fast) ** 2))
+    slow = 1 - np.exp(-t / tau)
+    basis = fast - slow
+    norm = np.dot(basis, basis)
+    amplitude = np.dot(y - slow, basis) / norm if norm > 0 else 1.0
+    amplitude = min(max(amplitude, 0.2), 1.0)
+    return amplitude, np.sqrt(np.mean((y - slow - amplitude * basis) ** 2))
+
+
+def fit(time, response):
+    # resample on a logarithmic time grid so the fast edge and the slow tail weigh alike
+    start = time[1]
+    grid = np.geomspace(start, time[-1], RESAMPLE_POINTS)
+    y = np.interp(grid, time, response)
+    half = grid[np.argmax(y >= 0.5)] if np.any(y >= 0.5) else grid[-1]
+
+    # coarse grid, then three rounds of finer grids around the best point
+    zetas = np.geomspace(0.05, 5, 60)
+    wns = np.geomspace(0.2, 20, 40) / half
+    taus = np.concatenate(([0.0], np.geomspace(3 * half, 3 * time[-1], 20)))
+    best = (np.inf, None)
+    for round_number in range(4):
+        for zeta in zetas:
+            for wn in wns:
+                for tau in taus:
+                    amplitude, rms = fit_residual(zeta, wn, tau, grid, y)
+                    if rms < best[0]:
+                        best = (rms, (zeta, wn, tau, amplitude))
+        zeta, wn, tau, _ = best[1]
+        span = 0.5 ** (round_number + 1)
+        zetas = zeta * np.geomspace(1 - span * 0.6, 1 + span, 11)
+        wns = wn * np.geomspace(1 - span * 0.6, 1 + span, 11)
+        taus = [0.0] if tau == 0 else tau * np.geomspace(1 - span * 0.6, 1 + span, 7)
+    return best
+
+
+def phase_margin(zeta, amplitude=1.0):
+    """Phase margin in degrees of the two-pole loop whose closed loop has damping zeta and height amplitude."""
+    gain, damping, pole_product = amplitude, 2 * zeta, 1 - amplitude
+    if gain <= pole_product:
+        raise StepError(f"fast part {amplitude:.2f}: the loop gain never reaches 1")
+
+    # |K / (c - w^2 + j b w)| = 1 is a quadratic in w^2
+    linear = damping ** 2 - 2 * pole_product
+    square = (-linear + np.sqrt(linear ** 2 - 4 * (pole_product ** 2 - gain ** 2))) / 2
+    crossover = np.sqrt(square)
+    return 180 - np.degrees(np.arctan2(damping * crossover, pole_product - square))
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = argv[1]
+    elif "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "step_limit.txt")
+    else:
+        print("usage: step_margin.py FILE", file=sys.stderr)
+        return 2
+    try:
+        time, value = read_response(path)
+        response = normalise(time, value)
+        rms, (zeta, wn, tau, amplitude) = fit(time, response)
+        if rms > FIT_RMS_LIMIT:
+            raise StepError(f"the second-order fit misses by {rms:.3f} rms")
+    except StepError as error:
+        print(f"step_margin: {error}", file=sys.stderr)
+        return 1
+    print(f"step_margin: zeta {zeta:.3f}, fn {wn / 2 / np.pi:.4g} Hz, fast part {amplitude:.2f},"
+          f" slow tau {tau:.3g} s, fit rms {rms:.4f}", file=sys.stderr)
+    try:
+        margin = phase_margin(zeta, amplitude)
+    except StepError as error:
+        print(f"step_margin: {error}", file=sys.stderr)
+        return 1
+    print(f"pm_deg = {margin:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
