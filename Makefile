@@ -2,10 +2,10 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = ldo_bias ldo_enable_clamp ldo_mode_mirror ldo_error_amp ldo_pass ldo_current_limit
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-# sizing counts, fixed so that one run ends within 45 minutes on eight cores
+# sizing counts: one evaluation of six corners took 4.7 s on one core, so 48 x 60 ends within 45 minutes on eight
 SIZING_SEED = 2026
-SIZING_POPULATION = 40
-SIZING_GENERATIONS = 30
+SIZING_POPULATION = 48
+SIZING_GENERATIONS = 60
 SIZING_WORKERS = 8
 
 .PHONY: all netlists test signoff sizing sizing-timing clean

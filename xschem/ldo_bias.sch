@@ -4,44 +4,44 @@ K {}
 V {}
 S {}
 E {}
-T {weak inversion at 0.8 uA, L 2 um for matching} -60 55 0 0 0.2 0.2 {}
-T {8 units of M1: dVgs = n Ut ln 8 across R1} 500 55 0 0 0.2 0.2 {}
-T {one unit, about 87 kOhm: I = n Ut ln 8 / R} 1060 55 0 0 0.2 0.2 {}
-T {1:1 core mirror, L 2 um for gds} 1620 55 0 0 0.2 0.2 {}
-T {1:1 core mirror, L 2 um for gds} 2180 55 0 0 0.2 0.2 {}
-T {PTAT copy biases M7} 2740 55 0 0 0.2 0.2 {}
-T {lvt: its Vgs is the CTAT voltage, low for headroom at ss, -40 C} -60 295 0 0 0.2 0.2 {}
-T {follower: holds Vgs of M7 across R2 to R9} 500 295 0 0 0.2 0.2 {}
-T {200 fF: dominant pole of the M7, M8 loop} 1060 295 0 0 0.2 0.2 {}
-T {R2 to R9: eight units, Vgs / 8R; same unit as R1 so the sum scales as 1/R} 1620 295 0 0 0.2 0.2 {}
-T {sum device, W L 4 um2: small gate load on g for a fast start} 2740 535 0 0 0.2 0.2 {}
-T {diode level shift: s sits a Vgs above g, headroom for M8 at 1.6 V} -60 775 0 0 0.2 0.2 {}
-T {0.44 of M1: PTAT part of the sum, through M12; ratio set for flatness} 500 775 0 0 0.2 0.2 {}
-T {1:1 with M11: iamp 1 uA} 1060 775 0 0 0.2 0.2 {}
-T {1:1 with M11: ilim 1 uA} 1620 775 0 0 0.2 0.2 {}
-T {en low: core PMOS gates to vin} 2180 775 0 0 0.2 0.2 {}
-T {en low: output gates to vin} 2740 775 0 0 0.2 0.2 {}
-T {en low: core NMOS gates to gnd} -60 1015 0 0 0.2 0.2 {}
-T {en low: follower gate to gnd} 500 1015 0 0 0.2 0.2 {}
-T {cuts the pull-up when en is low; small, so en rising lifts ks at once} 1060 1015 0 0 0.2 0.2 {}
-T {M21, M10: weak pull-up, 0.2 to 0.5 uA; gates at gnd keep their channels formed} 1620 1015 0 0 0.2 0.2 {}
-T {senses the core: 2x M1 beats the pull-up once it runs} 2740 1015 0 0 0.2 0.2 {}
-T {injects into the PMOS diode while ks is high} -60 1255 0 0 0.2 0.2 {}
-T {cuts the injecting leg when en is low} 500 1255 0 0 0.2 0.2 {}
-T {en low: ks to gnd} 1060 1255 0 0 0.2 0.2 {}
-T {quarter copy of the output pulls hold to vin} 1620 1255 0 0 0.2 0.2 {}
-T {hold low while ks says the core is off} 2180 1255 0 0 0.2 0.2 {}
-T {hold low while en is low} 2740 1255 0 0 0.2 0.2 {}
-T {1/16 of M1: hold low until the outputs carry current} -60 1495 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 1550 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=vin}
-C {iopin.sym} -400 -170 0 0 {name=p2 lab=gnd}
-C {ipin.sym} -400 -140 0 0 {name=p3 lab=en}
-C {ipin.sym} -400 -110 0 0 {name=p4 lab=enb}
-C {opin.sym} -400 -80 0 0 {name=p5 lab=iamp}
-C {opin.sym} -400 -50 0 0 {name=p6 lab=ilim}
-C {opin.sym} -400 -20 0 0 {name=p7 lab=hold}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+T {beta multiplier} -40 -300 0 0 0.3 0.3 {}
+T {M1: weak inversion at 0.8 uA, L 2 um for matching} -40 -270 0 0 0.2 0.2 {}
+T {M2: 8 units of M1, so dVgs = n Ut ln 8 across R1} -40 -250 0 0 0.2 0.2 {}
+T {R1: one unit of about 87 kOhm, I = n Ut ln 8 / R} -40 -230 0 0 0.2 0.2 {}
+T {M3, M4: 1:1 core mirror, L 2 um for gds} -40 -210 0 0 0.2 0.2 {}
+T {ctat leg} 560 -300 0 0 0.3 0.3 {}
+T {M9: PTAT copy that biases M7} 560 -270 0 0 0.2 0.2 {}
+T {M7: lvt, its Vgs is the CTAT voltage, low for headroom at ss and -40 C} 560 -250 0 0 0.2 0.2 {}
+T {M8: follower that holds the Vgs of M7 across R2 to R9} 560 -230 0 0 0.2 0.2 {}
+T {C1: 200 fF, dominant pole of the M7 and M8 loop} 560 -210 0 0 0.2 0.2 {}
+T {R2 to R9: eight units of R1, Vgs / 8R, so the sum scales as 1/R} 560 -190 0 0 0.2 0.2 {}
+T {sum and outputs} 1460 -300 0 0 0.3 0.3 {}
+T {M11: sum device, W L 4 um2, small gate load on g for a fast start} 1460 -270 0 0 0.2 0.2 {}
+T {M12: diode level shift, s sits a Vgs above g for the headroom of M8 at 1.6 V} 1460 -250 0 0 0.2 0.2 {}
+T {M13: 0.44 of M1, the PTAT part of the sum, ratio set for flatness} 1460 -230 0 0 0.2 0.2 {}
+T {M14, M15: 1:1 with M11, 1 uA each into iamp and ilim} 1460 -210 0 0 0.2 0.2 {}
+T {shutdown} -40 560 0 0 0.3 0.3 {}
+T {M16, M17: en low, PMOS gates to vin} -40 590 0 0 0.2 0.2 {}
+T {M18, M19: en low, core and follower gates to gnd} -40 610 0 0 0.2 0.2 {}
+T {start-up by level} 860 560 0 0 0.3 0.3 {}
+T {M10, M21: weak pull-up of 0.2 to 0.5 uA, gates at gnd keep their channels formed} 860 590 0 0 0.2 0.2 {}
+T {M20: cuts the pull-up when en is low, small so en rising lifts ks at once} 860 610 0 0 0.2 0.2 {}
+T {M22: senses the core, 2 units of M1 beat the pull-up once it runs} 860 630 0 0 0.2 0.2 {}
+T {M23: injects into the PMOS diode while ks is high, M24 cuts it when en is low} 860 650 0 0 0.2 0.2 {}
+T {M25: en low, ks to gnd} 860 670 0 0 0.2 0.2 {}
+T {hold} 1960 560 0 0 0.3 0.3 {}
+T {M26: quarter copy of the output pulls hold to vin} 1960 590 0 0 0.2 0.2 {}
+T {M27, M28: hold low while ks says the core is off, and while en is low} 1960 610 0 0 0.2 0.2 {}
+T {M29: 1/16 of M1, hold low until the outputs carry current} 1960 630 0 0 0.2 0.2 {}
+T {estimated wire loads} 0 1140 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=vin}
+C {iopin.sym} -300 -170 0 0 {name=p2 lab=gnd}
+C {ipin.sym} -300 -140 0 0 {name=p3 lab=en}
+C {ipin.sym} -300 -110 0 0 {name=p4 lab=enb}
+C {opin.sym} -300 -80 0 0 {name=p5 lab=iamp}
+C {opin.sym} -300 -50 0 0 {name=p6 lab=ilim}
+C {opin.sym} -300 -20 0 0 {name=p7 lab=hold}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1
 W=8
 L=2
 nf=2
@@ -53,12 +53,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vgn}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=gnd}
-C {lab_pin.sym} 20 0 0 1 {name=l3 lab=gnd}
-C {lab_pin.sym} -20 0 0 0 {name=l4 lab=vgn}
-C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=M2
+spiceprefix=X
+}
+C {lab_pin.sym} 20 170 0 1 {name=l1 lab=vgn}
+C {lab_pin.sym} -20 200 0 0 {name=l2 lab=vgn}
+C {lab_pin.sym} 20 200 0 1 {name=l3 lab=gnd}
+C {lab_pin.sym} 20 230 0 1 {name=l4 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M2
 W=64
 L=2
 nf=16
@@ -70,21 +71,22 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 580 -30 0 1 {name=l5 lab=vgp}
-C {lab_pin.sym} 580 30 0 1 {name=l6 lab=vs}
-C {lab_pin.sym} 580 0 0 1 {name=l7 lab=gnd}
-C {lab_pin.sym} 540 0 0 0 {name=l8 lab=vgn}
-C {sky130_fd_pr/res_high_po.sym} 1120 0 0 0 {name=R1
+spiceprefix=X
+}
+C {lab_pin.sym} 220 170 0 1 {name=l5 lab=vgp}
+C {lab_pin.sym} 180 200 0 0 {name=l6 lab=vgn}
+C {lab_pin.sym} 220 200 0 1 {name=l7 lab=gnd}
+C {lab_pin.sym} 220 230 0 1 {name=l8 lab=vs}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=R1
 W=0.35
 L=92
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1120 -30 0 0 {name=l9 lab=vs}
-C {lab_pin.sym} 1120 30 0 0 {name=l10 lab=gnd}
-C {lab_pin.sym} 1100 0 0 0 {name=l11 lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=M3
+C {lab_pin.sym} 400 170 0 0 {name=l9 lab=vs}
+C {lab_pin.sym} 380 200 0 0 {name=l10 lab=gnd}
+C {lab_pin.sym} 400 230 0 0 {name=l11 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3
 W=4
 L=2
 nf=2
@@ -96,12 +98,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l12 lab=vin}
-C {lab_pin.sym} 1700 30 0 1 {name=l13 lab=vgn}
-C {lab_pin.sym} 1700 0 0 1 {name=l14 lab=vin}
-C {lab_pin.sym} 1660 0 0 0 {name=l15 lab=vgp}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 0 0 0 {name=M4
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 1 {name=l12 lab=vin}
+C {lab_pin.sym} 20 0 0 1 {name=l13 lab=vin}
+C {lab_pin.sym} -20 0 0 0 {name=l14 lab=vgp}
+C {lab_pin.sym} 20 30 0 1 {name=l15 lab=vgn}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M4
 W=4
 L=2
 nf=2
@@ -113,12 +116,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2260 -30 0 1 {name=l16 lab=vin}
-C {lab_pin.sym} 2260 30 0 1 {name=l17 lab=vgp}
-C {lab_pin.sym} 2260 0 0 1 {name=l18 lab=vin}
-C {lab_pin.sym} 2220 0 0 0 {name=l19 lab=vgp}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M9
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -30 0 1 {name=l16 lab=vin}
+C {lab_pin.sym} 220 0 0 1 {name=l17 lab=vin}
+C {lab_pin.sym} 180 0 0 0 {name=l18 lab=vgp}
+C {lab_pin.sym} 220 30 0 1 {name=l19 lab=vgp}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M9
 W=4
 L=2
 nf=2
@@ -130,12 +134,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 1 {name=l20 lab=vin}
-C {lab_pin.sym} 2820 30 0 1 {name=l21 lab=b}
-C {lab_pin.sym} 2820 0 0 1 {name=l22 lab=vin}
-C {lab_pin.sym} 2780 0 0 0 {name=l23 lab=vgp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=M7
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -30 0 1 {name=l20 lab=vin}
+C {lab_pin.sym} 620 0 0 1 {name=l21 lab=vin}
+C {lab_pin.sym} 580 0 0 0 {name=l22 lab=vgp}
+C {lab_pin.sym} 620 30 0 1 {name=l23 lab=b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M7
 W=8
 L=2
 nf=2
@@ -147,12 +152,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 20 210 0 1 {name=l24 lab=b}
-C {lab_pin.sym} 20 270 0 1 {name=l25 lab=gnd}
-C {lab_pin.sym} 20 240 0 1 {name=l26 lab=gnd}
-C {lab_pin.sym} -20 240 0 0 {name=l27 lab=a}
-C {sky130_fd_pr/nfet_01v8.sym} 560 240 0 0 {name=M8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 170 0 1 {name=l24 lab=b}
+C {lab_pin.sym} 580 200 0 0 {name=l25 lab=a}
+C {lab_pin.sym} 620 200 0 1 {name=l26 lab=gnd}
+C {lab_pin.sym} 620 230 0 1 {name=l27 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M8
 W=2
 L=1
 nf=1
@@ -164,87 +170,88 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 580 210 0 1 {name=l28 lab=s}
-C {lab_pin.sym} 580 270 0 1 {name=l29 lab=a}
-C {lab_pin.sym} 580 240 0 1 {name=l30 lab=gnd}
-C {lab_pin.sym} 540 240 0 0 {name=l31 lab=b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 240 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1120 210 0 0 {name=l32 lab=b}
-C {lab_pin.sym} 1120 270 0 0 {name=l33 lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 1680 240 0 0 {name=R2
+spiceprefix=X
+}
+C {lab_pin.sym} 820 170 0 1 {name=l28 lab=s}
+C {lab_pin.sym} 780 200 0 0 {name=l29 lab=b}
+C {lab_pin.sym} 820 200 0 1 {name=l30 lab=gnd}
+C {lab_pin.sym} 820 230 0 1 {name=l31 lab=a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 170 0 0 {name=l32 lab=b}
+C {lab_pin.sym} 1000 230 0 0 {name=l33 lab=gnd}
+C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=R2
 W=0.35
 L=92
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1680 210 0 0 {name=l34 lab=a}
-C {lab_pin.sym} 1680 270 0 0 {name=l35 lab=r1}
-C {lab_pin.sym} 1660 240 0 0 {name=l36 lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 2240 240 0 0 {name=R3
+C {lab_pin.sym} 600 370 0 0 {name=l34 lab=a}
+C {lab_pin.sym} 580 400 0 0 {name=l35 lab=gnd}
+C {lab_pin.sym} 600 430 0 0 {name=l36 lab=r1}
+C {sky130_fd_pr/res_high_po.sym} 700 400 0 0 {name=R3
 W=0.35
 L=92
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2240 210 0 0 {name=l37 lab=r1}
-C {lab_pin.sym} 2240 270 0 0 {name=l38 lab=r2}
-C {lab_pin.sym} 2220 240 0 0 {name=l39 lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 2800 240 0 0 {name=R4
+C {lab_pin.sym} 700 370 0 0 {name=l37 lab=r1}
+C {lab_pin.sym} 680 400 0 0 {name=l38 lab=gnd}
+C {lab_pin.sym} 700 430 0 0 {name=l39 lab=r2}
+C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=R4
 W=0.35
 L=92
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2800 210 0 0 {name=l40 lab=r2}
-C {lab_pin.sym} 2800 270 0 0 {name=l41 lab=r3}
-C {lab_pin.sym} 2780 240 0 0 {name=l42 lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=R5
+C {lab_pin.sym} 800 370 0 0 {name=l40 lab=r2}
+C {lab_pin.sym} 780 400 0 0 {name=l41 lab=gnd}
+C {lab_pin.sym} 800 430 0 0 {name=l42 lab=r3}
+C {sky130_fd_pr/res_high_po.sym} 900 400 0 0 {name=R5
 W=0.35
 L=92
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 450 0 0 {name=l43 lab=r3}
-C {lab_pin.sym} 0 510 0 0 {name=l44 lab=r4}
-C {lab_pin.sym} -20 480 0 0 {name=l45 lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 560 480 0 0 {name=R6
+C {lab_pin.sym} 900 370 0 0 {name=l43 lab=r3}
+C {lab_pin.sym} 880 400 0 0 {name=l44 lab=gnd}
+C {lab_pin.sym} 900 430 0 0 {name=l45 lab=r4}
+C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=R6
 W=0.35
 L=92
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 560 450 0 0 {name=l46 lab=r4}
-C {lab_pin.sym} 560 510 0 0 {name=l47 lab=r5}
-C {lab_pin.sym} 540 480 0 0 {name=l48 lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 1120 480 0 0 {name=R7
+C {lab_pin.sym} 1000 370 0 0 {name=l46 lab=r4}
+C {lab_pin.sym} 980 400 0 0 {name=l47 lab=gnd}
+C {lab_pin.sym} 1000 430 0 0 {name=l48 lab=r5}
+C {sky130_fd_pr/res_high_po.sym} 1100 400 0 0 {name=R7
 W=0.35
 L=92
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1120 450 0 0 {name=l49 lab=r5}
-C {lab_pin.sym} 1120 510 0 0 {name=l50 lab=r6}
-C {lab_pin.sym} 1100 480 0 0 {name=l51 lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 1680 480 0 0 {name=R8
+C {lab_pin.sym} 1100 370 0 0 {name=l49 lab=r5}
+C {lab_pin.sym} 1080 400 0 0 {name=l50 lab=gnd}
+C {lab_pin.sym} 1100 430 0 0 {name=l51 lab=r6}
+C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=R8
 W=0.35
 L=92
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1680 450 0 0 {name=l52 lab=r6}
-C {lab_pin.sym} 1680 510 0 0 {name=l53 lab=r7}
-C {lab_pin.sym} 1660 480 0 0 {name=l54 lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 2240 480 0 0 {name=R9
+C {lab_pin.sym} 1200 370 0 0 {name=l52 lab=r6}
+C {lab_pin.sym} 1180 400 0 0 {name=l53 lab=gnd}
+C {lab_pin.sym} 1200 430 0 0 {name=l54 lab=r7}
+C {sky130_fd_pr/res_high_po.sym} 1300 400 0 0 {name=R9
 W=0.35
 L=92
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2240 450 0 0 {name=l55 lab=r7}
-C {lab_pin.sym} 2240 510 0 0 {name=l56 lab=gnd}
-C {lab_pin.sym} 2220 480 0 0 {name=l57 lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 480 0 0 {name=M11
+C {lab_pin.sym} 1300 370 0 0 {name=l55 lab=r7}
+C {lab_pin.sym} 1280 400 0 0 {name=l56 lab=gnd}
+C {lab_pin.sym} 1300 430 0 0 {name=l57 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M11
 W=4
 L=1
 nf=1
@@ -256,12 +263,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2820 450 0 1 {name=l58 lab=vin}
-C {lab_pin.sym} 2820 510 0 1 {name=l59 lab=s}
-C {lab_pin.sym} 2820 480 0 1 {name=l60 lab=vin}
-C {lab_pin.sym} 2780 480 0 0 {name=l61 lab=g}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=M12
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -30 0 1 {name=l58 lab=vin}
+C {lab_pin.sym} 1520 0 0 1 {name=l59 lab=vin}
+C {lab_pin.sym} 1480 0 0 0 {name=l60 lab=g}
+C {lab_pin.sym} 1520 30 0 1 {name=l61 lab=s}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12
 W=1
 L=1
 nf=1
@@ -273,12 +281,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 690 0 1 {name=l62 lab=s}
-C {lab_pin.sym} 20 750 0 1 {name=l63 lab=g}
-C {lab_pin.sym} 20 720 0 1 {name=l64 lab=gnd}
-C {lab_pin.sym} -20 720 0 0 {name=l65 lab=s}
-C {sky130_fd_pr/nfet_01v8.sym} 560 720 0 0 {name=M13
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 170 0 1 {name=l62 lab=s}
+C {lab_pin.sym} 1480 200 0 0 {name=l63 lab=s}
+C {lab_pin.sym} 1520 200 0 1 {name=l64 lab=gnd}
+C {lab_pin.sym} 1520 230 0 1 {name=l65 lab=g}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M13
 W=3.5
 L=2
 nf=1
@@ -290,12 +299,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 580 690 0 1 {name=l66 lab=g}
-C {lab_pin.sym} 580 750 0 1 {name=l67 lab=gnd}
-C {lab_pin.sym} 580 720 0 1 {name=l68 lab=gnd}
-C {lab_pin.sym} 540 720 0 0 {name=l69 lab=vgn}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 720 0 0 {name=M14
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 370 0 1 {name=l66 lab=g}
+C {lab_pin.sym} 1480 400 0 0 {name=l67 lab=vgn}
+C {lab_pin.sym} 1520 400 0 1 {name=l68 lab=gnd}
+C {lab_pin.sym} 1520 430 0 1 {name=l69 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=M14
 W=4
 L=1
 nf=1
@@ -307,12 +317,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1140 690 0 1 {name=l70 lab=vin}
-C {lab_pin.sym} 1140 750 0 1 {name=l71 lab=iamp}
-C {lab_pin.sym} 1140 720 0 1 {name=l72 lab=vin}
-C {lab_pin.sym} 1100 720 0 0 {name=l73 lab=g}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 720 0 0 {name=M15
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -30 0 1 {name=l70 lab=vin}
+C {lab_pin.sym} 1720 0 0 1 {name=l71 lab=vin}
+C {lab_pin.sym} 1680 0 0 0 {name=l72 lab=g}
+C {lab_pin.sym} 1720 30 0 1 {name=l73 lab=iamp}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M15
 W=4
 L=1
 nf=1
@@ -324,12 +335,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1700 690 0 1 {name=l74 lab=vin}
-C {lab_pin.sym} 1700 750 0 1 {name=l75 lab=ilim}
-C {lab_pin.sym} 1700 720 0 1 {name=l76 lab=vin}
-C {lab_pin.sym} 1660 720 0 0 {name=l77 lab=g}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 720 0 0 {name=M16
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 -30 0 1 {name=l74 lab=vin}
+C {lab_pin.sym} 1920 0 0 1 {name=l75 lab=vin}
+C {lab_pin.sym} 1880 0 0 0 {name=l76 lab=g}
+C {lab_pin.sym} 1920 30 0 1 {name=l77 lab=ilim}
+C {sky130_fd_pr/pfet_01v8.sym} 0 760 0 0 {name=M16
 W=0.42
 L=0.15
 nf=1
@@ -341,12 +353,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2260 690 0 1 {name=l78 lab=vin}
-C {lab_pin.sym} 2260 750 0 1 {name=l79 lab=vgp}
-C {lab_pin.sym} 2260 720 0 1 {name=l80 lab=vin}
-C {lab_pin.sym} 2220 720 0 0 {name=l81 lab=en}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 720 0 0 {name=M17
+spiceprefix=X
+}
+C {lab_pin.sym} 20 730 0 1 {name=l78 lab=vin}
+C {lab_pin.sym} 20 760 0 1 {name=l79 lab=vin}
+C {lab_pin.sym} -20 760 0 0 {name=l80 lab=en}
+C {lab_pin.sym} 20 790 0 1 {name=l81 lab=vgp}
+C {sky130_fd_pr/pfet_01v8.sym} 200 760 0 0 {name=M17
 W=0.42
 L=0.15
 nf=1
@@ -358,29 +371,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2820 690 0 1 {name=l82 lab=vin}
-C {lab_pin.sym} 2820 750 0 1 {name=l83 lab=g}
-C {lab_pin.sym} 2820 720 0 1 {name=l84 lab=vin}
-C {lab_pin.sym} 2780 720 0 0 {name=l85 lab=en}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=M18
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l86 lab=vgn}
-C {lab_pin.sym} 20 990 0 1 {name=l87 lab=gnd}
-C {lab_pin.sym} 20 960 0 1 {name=l88 lab=gnd}
-C {lab_pin.sym} -20 960 0 0 {name=l89 lab=enb}
-C {sky130_fd_pr/nfet_01v8.sym} 560 960 0 0 {name=M19
+spiceprefix=X
+}
+C {lab_pin.sym} 220 730 0 1 {name=l82 lab=vin}
+C {lab_pin.sym} 220 760 0 1 {name=l83 lab=vin}
+C {lab_pin.sym} 180 760 0 0 {name=l84 lab=en}
+C {lab_pin.sym} 220 790 0 1 {name=l85 lab=g}
+C {sky130_fd_pr/nfet_01v8.sym} 400 760 0 0 {name=M18
 W=0.42
 L=0.15
 nf=1
@@ -392,12 +389,67 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 580 930 0 1 {name=l90 lab=b}
-C {lab_pin.sym} 580 990 0 1 {name=l91 lab=gnd}
-C {lab_pin.sym} 580 960 0 1 {name=l92 lab=gnd}
-C {lab_pin.sym} 540 960 0 0 {name=l93 lab=enb}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 960 0 0 {name=M20
+spiceprefix=X
+}
+C {lab_pin.sym} 420 730 0 1 {name=l86 lab=vgn}
+C {lab_pin.sym} 380 760 0 0 {name=l87 lab=enb}
+C {lab_pin.sym} 420 760 0 1 {name=l88 lab=gnd}
+C {lab_pin.sym} 420 790 0 1 {name=l89 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 760 0 0 {name=M19
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 730 0 1 {name=l90 lab=b}
+C {lab_pin.sym} 580 760 0 0 {name=l91 lab=enb}
+C {lab_pin.sym} 620 760 0 1 {name=l92 lab=gnd}
+C {lab_pin.sym} 620 790 0 1 {name=l93 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 760 0 0 {name=M10
+W=0.55
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 730 0 1 {name=l94 lab=vin}
+C {lab_pin.sym} 920 760 0 1 {name=l95 lab=vin}
+C {lab_pin.sym} 880 760 0 0 {name=l96 lab=gnd}
+C {lab_pin.sym} 920 790 0 1 {name=l97 lab=pu2}
+C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=M21
+W=0.55
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 850 0 1 {name=l98 lab=pu2}
+C {lab_pin.sym} 920 880 0 1 {name=l99 lab=vin}
+C {lab_pin.sym} 880 880 0 0 {name=l100 lab=gnd}
+C {lab_pin.sym} 920 910 0 1 {name=l101 lab=pu}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=M20
 W=0.42
 L=0.15
 nf=1
@@ -409,46 +461,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1140 930 0 1 {name=l94 lab=pu}
-C {lab_pin.sym} 1140 990 0 1 {name=l95 lab=ks}
-C {lab_pin.sym} 1140 960 0 1 {name=l96 lab=vin}
-C {lab_pin.sym} 1100 960 0 0 {name=l97 lab=enb}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 960 0 0 {name=M21
-W=0.55
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1700 930 0 1 {name=l98 lab=pu2}
-C {lab_pin.sym} 1700 990 0 1 {name=l99 lab=pu}
-C {lab_pin.sym} 1700 960 0 1 {name=l100 lab=vin}
-C {lab_pin.sym} 1660 960 0 0 {name=l101 lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 960 0 0 {name=M10
-W=0.55
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2260 930 0 1 {name=l102 lab=vin}
-C {lab_pin.sym} 2260 990 0 1 {name=l103 lab=pu2}
-C {lab_pin.sym} 2260 960 0 1 {name=l104 lab=vin}
-C {lab_pin.sym} 2220 960 0 0 {name=l105 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 960 0 0 {name=M22
+spiceprefix=X
+}
+C {lab_pin.sym} 920 970 0 1 {name=l102 lab=pu}
+C {lab_pin.sym} 920 1000 0 1 {name=l103 lab=vin}
+C {lab_pin.sym} 880 1000 0 0 {name=l104 lab=enb}
+C {lab_pin.sym} 920 1030 0 1 {name=l105 lab=ks}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 760 0 0 {name=M22
 W=16
 L=2
 nf=4
@@ -460,12 +479,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2820 930 0 1 {name=l106 lab=ks}
-C {lab_pin.sym} 2820 990 0 1 {name=l107 lab=gnd}
-C {lab_pin.sym} 2820 960 0 1 {name=l108 lab=gnd}
-C {lab_pin.sym} 2780 960 0 0 {name=l109 lab=vgn}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M23
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 730 0 1 {name=l106 lab=ks}
+C {lab_pin.sym} 1080 760 0 0 {name=l107 lab=vgn}
+C {lab_pin.sym} 1120 760 0 1 {name=l108 lab=gnd}
+C {lab_pin.sym} 1120 790 0 1 {name=l109 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 760 0 0 {name=M23
 W=0.42
 L=0.5
 nf=1
@@ -477,12 +497,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l110 lab=vgp}
-C {lab_pin.sym} 20 1230 0 1 {name=l111 lab=nsw}
-C {lab_pin.sym} 20 1200 0 1 {name=l112 lab=gnd}
-C {lab_pin.sym} -20 1200 0 0 {name=l113 lab=ks}
-C {sky130_fd_pr/nfet_01v8.sym} 560 1200 0 0 {name=M24
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 730 0 1 {name=l110 lab=vgp}
+C {lab_pin.sym} 1280 760 0 0 {name=l111 lab=ks}
+C {lab_pin.sym} 1320 760 0 1 {name=l112 lab=gnd}
+C {lab_pin.sym} 1320 790 0 1 {name=l113 lab=nsw}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 880 0 0 {name=M24
 W=0.42
 L=0.15
 nf=1
@@ -494,12 +515,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 580 1170 0 1 {name=l114 lab=nsw}
-C {lab_pin.sym} 580 1230 0 1 {name=l115 lab=gnd}
-C {lab_pin.sym} 580 1200 0 1 {name=l116 lab=gnd}
-C {lab_pin.sym} 540 1200 0 0 {name=l117 lab=en}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1200 0 0 {name=M25
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 850 0 1 {name=l114 lab=nsw}
+C {lab_pin.sym} 1280 880 0 0 {name=l115 lab=en}
+C {lab_pin.sym} 1320 880 0 1 {name=l116 lab=gnd}
+C {lab_pin.sym} 1320 910 0 1 {name=l117 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 760 0 0 {name=M25
 W=0.42
 L=0.15
 nf=1
@@ -511,12 +533,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1140 1170 0 1 {name=l118 lab=ks}
-C {lab_pin.sym} 1140 1230 0 1 {name=l119 lab=gnd}
-C {lab_pin.sym} 1140 1200 0 1 {name=l120 lab=gnd}
-C {lab_pin.sym} 1100 1200 0 0 {name=l121 lab=enb}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1200 0 0 {name=M26
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 730 0 1 {name=l118 lab=ks}
+C {lab_pin.sym} 1480 760 0 0 {name=l119 lab=enb}
+C {lab_pin.sym} 1520 760 0 1 {name=l120 lab=gnd}
+C {lab_pin.sym} 1520 790 0 1 {name=l121 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 760 0 0 {name=M26
 W=1
 L=1
 nf=1
@@ -528,12 +551,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1700 1170 0 1 {name=l122 lab=vin}
-C {lab_pin.sym} 1700 1230 0 1 {name=l123 lab=hold}
-C {lab_pin.sym} 1700 1200 0 1 {name=l124 lab=vin}
-C {lab_pin.sym} 1660 1200 0 0 {name=l125 lab=g}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1200 0 0 {name=M27
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 730 0 1 {name=l122 lab=vin}
+C {lab_pin.sym} 2020 760 0 1 {name=l123 lab=vin}
+C {lab_pin.sym} 1980 760 0 0 {name=l124 lab=g}
+C {lab_pin.sym} 2020 790 0 1 {name=l125 lab=hold}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 880 0 0 {name=M27
 W=0.42
 L=0.15
 nf=1
@@ -545,12 +569,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2260 1170 0 1 {name=l126 lab=hold}
-C {lab_pin.sym} 2260 1230 0 1 {name=l127 lab=gnd}
-C {lab_pin.sym} 2260 1200 0 1 {name=l128 lab=gnd}
-C {lab_pin.sym} 2220 1200 0 0 {name=l129 lab=ks}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=M28
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 850 0 1 {name=l126 lab=hold}
+C {lab_pin.sym} 1980 880 0 0 {name=l127 lab=ks}
+C {lab_pin.sym} 2020 880 0 1 {name=l128 lab=gnd}
+C {lab_pin.sym} 2020 910 0 1 {name=l129 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 880 0 0 {name=M28
 W=0.42
 L=0.15
 nf=1
@@ -562,12 +587,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2820 1170 0 1 {name=l130 lab=hold}
-C {lab_pin.sym} 2820 1230 0 1 {name=l131 lab=gnd}
-C {lab_pin.sym} 2820 1200 0 1 {name=l132 lab=gnd}
-C {lab_pin.sym} 2780 1200 0 0 {name=l133 lab=enb}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=M29
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 850 0 1 {name=l130 lab=hold}
+C {lab_pin.sym} 2180 880 0 0 {name=l131 lab=enb}
+C {lab_pin.sym} 2220 880 0 1 {name=l132 lab=gnd}
+C {lab_pin.sym} 2220 910 0 1 {name=l133 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 880 0 0 {name=M29
 W=0.5
 L=2
 nf=1
@@ -579,56 +605,57 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 1 {name=l134 lab=hold}
-C {lab_pin.sym} 20 1470 0 1 {name=l135 lab=gnd}
-C {lab_pin.sym} 20 1440 0 1 {name=l136 lab=gnd}
-C {lab_pin.sym} -20 1440 0 0 {name=l137 lab=vgn}
-C {parax_cap.sym} 0 1620 0 0 {name=CW1 gnd=gnd value=20f m=1}
-C {lab_pin.sym} 0 1610 0 0 {name=l138 lab=vin}
-C {parax_cap.sym} 70 1620 0 0 {name=CW2 gnd=gnd value=10f m=1}
-C {lab_pin.sym} 70 1610 0 0 {name=l139 lab=vgn}
-C {parax_cap.sym} 140 1620 0 0 {name=CW3 gnd=gnd value=10f m=1}
-C {lab_pin.sym} 140 1610 0 0 {name=l140 lab=vgp}
-C {parax_cap.sym} 210 1620 0 0 {name=CW4 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 210 1610 0 0 {name=l141 lab=vs}
-C {parax_cap.sym} 280 1620 0 0 {name=CW5 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 280 1610 0 0 {name=l142 lab=b}
-C {parax_cap.sym} 350 1620 0 0 {name=CW6 gnd=gnd value=5f m=1}
-C {lab_pin.sym} 350 1610 0 0 {name=l143 lab=a}
-C {parax_cap.sym} 420 1620 0 0 {name=CW7 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 420 1610 0 0 {name=l144 lab=r1}
-C {parax_cap.sym} 490 1620 0 0 {name=CW8 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 490 1610 0 0 {name=l145 lab=r2}
-C {parax_cap.sym} 560 1620 0 0 {name=CW9 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 560 1610 0 0 {name=l146 lab=r3}
-C {parax_cap.sym} 630 1620 0 0 {name=CW10 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 630 1610 0 0 {name=l147 lab=r4}
-C {parax_cap.sym} 700 1620 0 0 {name=CW11 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 700 1610 0 0 {name=l148 lab=r5}
-C {parax_cap.sym} 770 1620 0 0 {name=CW12 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 770 1610 0 0 {name=l149 lab=r6}
-C {parax_cap.sym} 840 1620 0 0 {name=CW13 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 840 1610 0 0 {name=l150 lab=r7}
-C {parax_cap.sym} 910 1620 0 0 {name=CW14 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 910 1610 0 0 {name=l151 lab=s}
-C {parax_cap.sym} 980 1620 0 0 {name=CW15 gnd=gnd value=8f m=1}
-C {lab_pin.sym} 980 1610 0 0 {name=l152 lab=g}
-C {parax_cap.sym} 1050 1620 0 0 {name=CW16 gnd=gnd value=5f m=1}
-C {lab_pin.sym} 1050 1610 0 0 {name=l153 lab=iamp}
-C {parax_cap.sym} 1120 1620 0 0 {name=CW17 gnd=gnd value=5f m=1}
-C {lab_pin.sym} 1120 1610 0 0 {name=l154 lab=ilim}
-C {parax_cap.sym} 1190 1620 0 0 {name=CW18 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 1190 1610 0 0 {name=l155 lab=en}
-C {parax_cap.sym} 1260 1620 0 0 {name=CW19 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 1260 1610 0 0 {name=l156 lab=enb}
-C {parax_cap.sym} 1330 1620 0 0 {name=CW20 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 1330 1610 0 0 {name=l157 lab=ks}
-C {parax_cap.sym} 1400 1620 0 0 {name=CW21 gnd=gnd value=1f m=1}
-C {lab_pin.sym} 1400 1610 0 0 {name=l158 lab=pu}
-C {parax_cap.sym} 1470 1620 0 0 {name=CW22 gnd=gnd value=1f m=1}
-C {lab_pin.sym} 1470 1610 0 0 {name=l159 lab=pu2}
-C {parax_cap.sym} 1540 1620 0 0 {name=CW23 gnd=gnd value=1f m=1}
-C {lab_pin.sym} 1540 1610 0 0 {name=l160 lab=nsw}
-C {parax_cap.sym} 1610 1620 0 0 {name=CW24 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 1610 1610 0 0 {name=l161 lab=hold}
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 850 0 1 {name=l134 lab=hold}
+C {lab_pin.sym} 2380 880 0 0 {name=l135 lab=vgn}
+C {lab_pin.sym} 2420 880 0 1 {name=l136 lab=gnd}
+C {lab_pin.sym} 2420 910 0 1 {name=l137 lab=gnd}
+C {parax_cap.sym} 0 1210 0 0 {name=C2 gnd=gnd value=20f m=1}
+C {lab_pin.sym} 0 1200 0 0 {name=l138 lab=vin}
+C {parax_cap.sym} 60 1210 0 0 {name=C3 gnd=gnd value=10f m=1}
+C {lab_pin.sym} 60 1200 0 0 {name=l139 lab=vgn}
+C {parax_cap.sym} 120 1210 0 0 {name=C4 gnd=gnd value=10f m=1}
+C {lab_pin.sym} 120 1200 0 0 {name=l140 lab=vgp}
+C {parax_cap.sym} 180 1210 0 0 {name=C5 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 180 1200 0 0 {name=l141 lab=vs}
+C {parax_cap.sym} 240 1210 0 0 {name=C6 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 240 1200 0 0 {name=l142 lab=b}
+C {parax_cap.sym} 300 1210 0 0 {name=C7 gnd=gnd value=5f m=1}
+C {lab_pin.sym} 300 1200 0 0 {name=l143 lab=a}
+C {parax_cap.sym} 360 1210 0 0 {name=C8 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 360 1200 0 0 {name=l144 lab=r1}
+C {parax_cap.sym} 420 1210 0 0 {name=C9 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 420 1200 0 0 {name=l145 lab=r2}
+C {parax_cap.sym} 480 1210 0 0 {name=C10 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 480 1200 0 0 {name=l146 lab=r3}
+C {parax_cap.sym} 540 1210 0 0 {name=C11 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 540 1200 0 0 {name=l147 lab=r4}
+C {parax_cap.sym} 600 1210 0 0 {name=C12 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 600 1200 0 0 {name=l148 lab=r5}
+C {parax_cap.sym} 660 1210 0 0 {name=C13 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 660 1200 0 0 {name=l149 lab=r6}
+C {parax_cap.sym} 720 1210 0 0 {name=C14 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 720 1200 0 0 {name=l150 lab=r7}
+C {parax_cap.sym} 780 1210 0 0 {name=C15 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 780 1200 0 0 {name=l151 lab=s}
+C {parax_cap.sym} 840 1210 0 0 {name=C16 gnd=gnd value=8f m=1}
+C {lab_pin.sym} 840 1200 0 0 {name=l152 lab=g}
+C {parax_cap.sym} 900 1210 0 0 {name=C17 gnd=gnd value=5f m=1}
+C {lab_pin.sym} 900 1200 0 0 {name=l153 lab=iamp}
+C {parax_cap.sym} 960 1210 0 0 {name=C18 gnd=gnd value=5f m=1}
+C {lab_pin.sym} 960 1200 0 0 {name=l154 lab=ilim}
+C {parax_cap.sym} 1020 1210 0 0 {name=C19 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 1020 1200 0 0 {name=l155 lab=en}
+C {parax_cap.sym} 1080 1210 0 0 {name=C20 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 1080 1200 0 0 {name=l156 lab=enb}
+C {parax_cap.sym} 1140 1210 0 0 {name=C21 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 1140 1200 0 0 {name=l157 lab=ks}
+C {parax_cap.sym} 1200 1210 0 0 {name=C22 gnd=gnd value=1f m=1}
+C {lab_pin.sym} 1200 1200 0 0 {name=l158 lab=pu}
+C {parax_cap.sym} 1260 1210 0 0 {name=C23 gnd=gnd value=1f m=1}
+C {lab_pin.sym} 1260 1200 0 0 {name=l159 lab=pu2}
+C {parax_cap.sym} 1320 1210 0 0 {name=C24 gnd=gnd value=1f m=1}
+C {lab_pin.sym} 1320 1200 0 0 {name=l160 lab=nsw}
+C {parax_cap.sym} 1380 1210 0 0 {name=C25 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 1380 1200 0 0 {name=l161 lab=hold}
