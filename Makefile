@@ -8,7 +8,7 @@ SIZING_POPULATION = 48
 SIZING_GENERATIONS = 60
 SIZING_WORKERS = 8
 
-.PHONY: all netlists test signoff sizing sizing-timing clean
+.PHONY: all setup netlists test signoff sizing sizing-timing clean
 
 all: netlists
 
@@ -20,16 +20,19 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@
 
-test: netlists
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+
+test: setup netlists
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: setup netlists
 	signoff run signoff/ldo.toml
 
-sizing-timing: netlists
+sizing-timing: setup netlists
 	python3 -m sizing --time-one
 
-sizing: netlists
+sizing: setup netlists
 	python3 -m sizing --seed $(SIZING_SEED) --population $(SIZING_POPULATION) \
 		--generations $(SIZING_GENERATIONS) --workers $(SIZING_WORKERS) --record runs/sizing
 

@@ -35,7 +35,15 @@ def main():
 
     start = time.monotonic()
     with Evaluator(problem, arguments.workers, arguments.work) as evaluator:
-        history = genetic.run(ldo.GENES, evaluator, arguments.population, arguments.generations, arguments.seed,
+
+        # one line a generation, so a long run shows its progress
+        def evaluate(individuals):
+            results = evaluator(individuals)
+            best = max(result.fitness for result in results)
+            print(f"{time.monotonic() - start:7.0f} s  {len(individuals):3d} new  best new fitness {best:.4g}", flush=True)
+            return results
+
+        history = genetic.run(ldo.GENES, evaluate, arguments.population, arguments.generations, arguments.seed,
                               initial=[ldo.HAND_SIZES])
         elapsed = time.monotonic() - start
         paths = record.write(arguments.record, history, evaluator, elapsed, title="Sizing of the error amplifier and mode mirror")

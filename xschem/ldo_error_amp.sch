@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {input pair: gm/Id 13 at 12.5 uA, W L 20 um2 for offset} -60 -260 0 0 0.2 0.2 {}
-T {mirror load: W L 40 um2, gm/Id under 5} -60 -235 0 0 0.2 0.2 {}
-T {L 1 um or more on M2 and M4 for gds} -60 -210 0 0 0.2 0.2 {}
-T {Cc 22 pF, bottom plate on vout: fu 0.8 MHz, slew 1.1 V/us} 400 -60 0 0 0.2 0.2 {}
+T {input pair: W 73.5 L 1.55 from the sizing run of runs/sizing (seed 2026), W L 114 um2 for offset} -60 -260 0 0 0.2 0.2 {}
+T {mirror load: W 160 L 1.15 from the same run, W L 184 um2 for offset} -60 -235 0 0 0.2 0.2 {}
+T {L 1 um or more on M2 and M4 for gds, and headroom of 0.14 V over the pair at ss and -40 C} -60 -210 0 0 0.2 0.2 {}
+T {Cc 22 pF, hand-set, bottom plate on vout: Miller slew 1.1 V/us at 25 uA} 400 -60 0 0 0.2 0.2 {}
 T {estimated wire loads} -60 230 0 0 0.2 0.2 {}
 C {iopin.sym} -260 -200 0 0 {name=p1 lab=vin}
 C {iopin.sym} -260 -170 0 0 {name=p2 lab=gnd}
@@ -17,9 +17,9 @@ C {iopin.sym} -260 -80 0 0 {name=p5 lab=tail}
 C {opin.sym} -260 -50 0 0 {name=p6 lab=gate}
 C {iopin.sym} -260 -20 0 0 {name=p7 lab=vout}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=M3
-W=40
-L=1
-nf=4
+W=160
+L=1.15
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -35,9 +35,9 @@ C {lab_pin.sym} 20 -120 0 1 {name=l2 lab=vin}
 C {lab_pin.sym} -20 -120 0 0 {name=l3 lab=mirror}
 C {lab_pin.sym} 20 -90 0 1 {name=l4 lab=mirror}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=M4
-W=40
-L=1
-nf=4
+W=160
+L=1.15
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,9 +53,9 @@ C {lab_pin.sym} 220 -120 0 1 {name=l6 lab=vin}
 C {lab_pin.sym} 180 -120 0 0 {name=l7 lab=mirror}
 C {lab_pin.sym} 220 -90 0 1 {name=l8 lab=gate}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 20 0 0 {name=M1
-W=20
-L=1
-nf=2
+W=73.5
+L=1.55
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,9 +71,9 @@ C {lab_pin.sym} -20 20 0 0 {name=l10 lab=fb}
 C {lab_pin.sym} 20 20 0 1 {name=l11 lab=gnd}
 C {lab_pin.sym} 20 50 0 1 {name=l12 lab=tail}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 20 0 0 {name=M2
-W=20
-L=1
-nf=2
+W=73.5
+L=1.55
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -6,7 +6,7 @@ S {}
 E {}
 T {reference diode: 1 uA from the bias, 1 um fingers throughout so the ratios hold} -60 -150 0 0 0.2 0.2 {}
 T {low-power leg: 1/8 of the diode, always on} 140 -150 0 0 0.2 0.2 {}
-T {high-speed leg: 25 times the diode} 340 -150 0 0 0.2 0.2 {}
+T {high-speed leg: 215 fingers, 27 times the diode, and L 1 from the sizing run of runs/sizing (seed 2026)} 340 -150 0 0 0.2 0.2 {}
 T {switch: W 10 so its Vds stays under 5 mV} 340 130 0 0 0.2 0.2 {}
 T {estimated wire loads} -60 230 0 0 0.2 0.2 {}
 C {iopin.sym} -260 -200 0 0 {name=p1 lab=gnd}
@@ -15,7 +15,7 @@ C {iopin.sym} -260 -140 0 0 {name=p3 lab=tail}
 C {ipin.sym} -260 -110 0 0 {name=p4 lab=mode}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 W=8
-L=2
+L=1
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 0 0 1 {name=l3 lab=gnd}
 C {lab_pin.sym} 20 30 0 1 {name=l4 lab=gnd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2
 W=1
-L=2
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -50,9 +50,9 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 220 0 0 1 {name=l7 lab=gnd}
 C {lab_pin.sym} 220 30 0 1 {name=l8 lab=gnd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3
-W=200
-L=2
-nf=200
+W=215
+L=1
+nf=215
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
