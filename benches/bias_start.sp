@@ -68,13 +68,14 @@ meas tran en_rise when v(en_edge)=half_supply rise=1
 meas tran edge_started when @m.xedge.xregulator.xmirror.xm1.msky130_fd_pr__nfet_01v8[id]=edge_target rise=1
 meas tran fast_started when @m.xfast.xregulator.xmirror.xm1.msky130_fd_pr__nfet_01v8[id]=fast_target rise=1
 meas tran slow_started when @m.xslow.xregulator.xmirror.xm1.msky130_fd_pr__nfet_01v8[id]=slow_target rise=1
-meas tran slow_at_minimum when v(vin_slow)=1.6 rise=1
+let slow_near_top = 0.98 * supply_volts
+meas tran slow_near_end when v(vin_slow)=slow_near_top rise=1
 meas tran vout_peak_v max v(vout_fast) from=0 to=40u
 
-* start times: from en, from the end of the fast ramp, from the slow ramp reaching 1.6 V
+* start times: from en, from the end of the fast ramp, and from the slow ramp reaching 98 % of the supply
 let start_edge_us = 1e6 * (edge_started - en_rise)
 let start_fast_us = 1e6 * (fast_started - 1u)
-let start_slow_us = 1e6 * (slow_started - slow_at_minimum)
+let start_slow_us = 1e6 * (slow_started - slow_near_end)
 compose starts values $&start_edge_us $&start_fast_us $&start_slow_us
 let start_us = maximum(starts)
 let zero_start_ratio = $zero_start_current / edge_final
