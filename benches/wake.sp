@@ -33,7 +33,7 @@ meas tran entered when v(vout)=band_low rise=last
 meas tran peak max v(vout) from=en_rise to=40u
 if peak > band_high
   meas tran left_high when v(vout)=band_high fall=last
-  let settled = left_high > entered ? left_high : entered
+  let settled = (left_high + entered + abs(left_high - entered)) / 2
 else
   let settled = entered
 end

@@ -107,6 +107,17 @@ def sized_cells(genes, netlists):
     return {**netlists, "ldo_error_amp": amplifier, "ldo_mode_mirror": mirror}
 
 
+def margin(name, start):
+    """Lines that read the phase margin pm_NAME and crossover fu_NAME of the loop broken at fb."""
+    return f"""ac dec 20 {start} 100meg
+let gain_db = db(-v(divider) / v(amplifier_input))
+let phase_deg = 180 / pi * cph(-v(divider) / v(amplifier_input))
+meas ac fu_{name} when gain_db=0 fall=last
+meas ac phase_{name} find phase_deg at=fu_{name}
+let pm_{name} = 180 + phase_{name}
+print pm_{name}"""
+
+
 def corner_deck(corner, cells, top, areas):
     """One deck that runs every analysis of both modes at a corner after a single model set-up."""
     probe = "@m.xdut.xmirror.xm{}.msky130_fd_pr__nfet_01v8[id]"
@@ -146,24 +157,13 @@ let pair_headroom = (first_headroom + second_headroom - abs(first_headroom - sec
 print vout_high_speed tail_ua tail_volts pair_headroom
 
 * loop gain at 2 mA
-ac dec 20 100 100meg
-let gain_db = db(-v(divider) / v(amplifier_input))
-let phase_deg = 180 / pi * cph(-v(divider) / v(amplifier_input))
-meas ac fu_hs when gain_db=0 fall=last
-meas ac phase_full find phase_deg at=fu_hs
-let pm_hs_full = 180 + phase_full
-let fu_hs_mhz = fu_hs / 1e6
-print pm_hs_full fu_hs_mhz
+{margin("hs_full", 100)}
+let fu_hs_mhz = fu_hs_full / 1e6
+print fu_hs_mhz
 
 * loop gain at 0.5 mA
 alter vload dc = 0.5
-ac dec 20 100 100meg
-let gain_db = db(-v(divider) / v(amplifier_input))
-let phase_deg = 180 / pi * cph(-v(divider) / v(amplifier_input))
-meas ac fu_light when gain_db=0 fall=last
-meas ac phase_light find phase_deg at=fu_light
-let pm_hs_light = 180 + phase_light
-print pm_hs_light
+{margin("hs_light", 100)}
 
 * psrr at 2 mA with the loop closed
 alter vload dc = 2
@@ -185,21 +185,9 @@ alter vload dc = 0
 op
 let vout_low_power = v(vout)
 print vout_low_power
-ac dec 20 10 100meg
-let gain_db = db(-v(divider) / v(amplifier_input))
-let phase_deg = 180 / pi * cph(-v(divider) / v(amplifier_input))
-meas ac fu_none when gain_db=0 fall=last
-meas ac phase_none find phase_deg at=fu_none
-let pm_lp_none = 180 + phase_none
-print pm_lp_none
+{margin("lp_none", 10)}
 alter vload dc = 0.5
-ac dec 20 10 100meg
-let gain_db = db(-v(divider) / v(amplifier_input))
-let phase_deg = 180 / pi * cph(-v(divider) / v(amplifier_input))
-meas ac fu_half when gain_db=0 fall=last
-meas ac phase_half find phase_deg at=fu_half
-let pm_lp_half = 180 + phase_half
-print pm_lp_half
+{margin("lp_half", 10)}
 echo end_of_figures = 1
 .endc
 .end
@@ -209,7 +197,7 @@ echo end_of_figures = 1
 
 @dataclass
 class LdoProblem:
-    """The error amplifier and mode mirror, sized in the whole loop at five corners in both modes."""
+    """The error amplifier and mode mirror, sized in the whole loop at six corners in both modes."""
 
     netlists: dict = field(default_factory=dict)
     extra: list = field(default_factory=list)

@@ -89,7 +89,8 @@ and cap low). Mismatch figures are the worst of 20 fixed-seed samples.
 | Highest output through both mode handovers (V) | handover | 1.25 max | 1.412 | 1.374 | 1.434 |
 
 The 85 C PSRR row is run at ss_cold with the temperature at 85 C. High speed at no load, which
-nothing relies on, read 4.5 degrees of margin at tt and 5.2 at ss_cold in the stability bench.
+nothing relies on, read 4.5 degrees of margin at tt and 5.2 at ss_cold in the stability bench. Its
+reading at ff_hot, 98.9 degrees, was not examined and is not taken as a margin.
 
 Not met: the shutdown leakage, a stretch row, at tt and ff_hot, where the pass device's own leakage
 at 85 C exceeds 2 uA. The handover rows, because a 0.5 mA load step with 1 us edges in low power
