@@ -200,6 +200,7 @@ class LdoProblem:
     """The error amplifier and mode mirror, sized in the whole loop at six corners in both modes."""
 
     netlists: dict = field(default_factory=dict)
+    top: str = ""
     extra: list = field(default_factory=list)
     corners: list = field(default_factory=lambda: [corner.name for corner in CORNERS])
     rho: float = 10.0
@@ -209,14 +210,13 @@ class LdoProblem:
     def from_build(cls, build=ROOT / "build/xschem", extra=()):
         netlists = {cell: (Path(build) / f"{cell}.spice").read_text() for cell in CELLS}
         extra = [Path(path).read_text() for path in extra]
-        return cls(netlists=netlists, extra=extra)
+        return cls(netlists=netlists, top=(ROOT / "spice/ldo.spice").read_text(), extra=extra)
 
     def deck(self, corner, genes):
         cells = sized_cells(genes, self.netlists)
         body = [*self.extra, *(cells[cell] for cell in CELLS if cell in cells)]
-        top = (ROOT / "spice/ldo.spice").read_text()
         areas = (genes["pair_width"] * genes["pair_length"], genes["load_width"] * genes["load_length"])
-        return corner_deck(next(item for item in CORNERS if item.name == corner), body, top, areas)
+        return corner_deck(next(item for item in CORNERS if item.name == corner), body, self.top, areas)
 
     def expected(self, corner):
         return FIGURES
