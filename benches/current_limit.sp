@@ -23,18 +23,15 @@ xdut vin 0 vref en mode vout fb fb gate ldo_regulator
 istep 0 gate pwl(0 0 200u 0 200.0002u 1u)
 
 .control
-let pull_up = @m.xdut.xlimit.xm10.msky130_fd_pr__pfet_01v8[id]
-save v(vout) v(load_setting) @m.xdut.xlimit.xm10.msky130_fd_pr__pfet_01v8[id]
+save v(vout) @m.xdut.xlimit.xm10.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpass.xm1.msky130_fd_pr__pfet_01v8[id]
 
-* trip: pass current, load and divider, where the pull-up reaches 1 uA
+* trip: pass current where the pull-up reaches 1 uA
 tran 20n 140u
 let pull_up_ua = 1e6 * abs(@m.xdut.xlimit.xm10.msky130_fd_pr__pfet_01v8[id])
 meas tran idle_ua find pull_up_ua at=29u
 meas tran tripped when pull_up_ua=1 rise=1 td=30u
-meas tran trip_load find v(load_setting) at=tripped
-meas tran trip_vout find v(vout) at=tripped
-let trip_ma = trip_load * tanh(trip_vout / 0.02) + 1000 * trip_vout / 160k
-print idle_ua trip_ma
+let pass_ma = 1000 * abs(@m.xdut.xpass.xm1.msky130_fd_pr__pfet_01v8[id])
+meas tran trip_ma find pass_ma at=tripped
 
 * margin: held in limit by 150 ohm, pull-up current from the step onward for the fit
 alter vheld dc = 1

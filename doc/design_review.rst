@@ -39,7 +39,7 @@ are the findings of the first review of the plan, R2-1 to R2-3 those of a second
      - major
      - Sense drain held at vout by a common-gate PMOS, threshold from the flat 1/R current.
      - current_limit prints trip_ma at every corner
-     - Trip 3.72 mA at ss_cold, 3.81 mA at tt, 3.92 mA at ff_hot. Pull-up current at 2 mA under
+     - Trip 3.71 mA at ss_cold, 3.80 mA at tt, 3.92 mA at ff_hot. Pull-up current at 2 mA under
        1 nA at every corner.
    * - DR-4
      - Any corner, ac benches: an operating point solved from zero can land in the beta

@@ -73,7 +73,7 @@ and cap low). Mismatch figures are the worst of 20 fixed-seed samples.
 | Phase margin, high speed 0.5 to 2 mA (deg) | stability | 45 min | 49.1 | 52.8 | 47.4 |
 | Phase margin, low power 0 to 0.5 mA (deg) | stability | 45 min | 68.8 | 69.9 | 81.1 |
 | Phase margin of the current limit (deg) | current_limit | 45 min | 87.9 | 81.0 | 95.1 |
-| Trip current of the current limit (mA) | current_limit | | 3.81 | 3.72 | 3.92 |
+| Trip current of the current limit (mA) | current_limit | | 3.80 | 3.71 | 3.92 |
 | Undershoot, 0.5 to 2 mA in 1 us (mV) | load_step | 180 max | 19.4 | 16.1 | 21.3 |
 | Wake-up to 2 %, 600 ohm (us) | wake | 5 max | 2.34 | 3.25 | 1.53 |
 | Inrush during wake-up (mA) | wake | 6 max | 2.72 | 2.65 | 2.79 |
