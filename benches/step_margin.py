@@ -68,9 +68,8 @@ def second_order_step(zeta, wn, t):
     return 1 - np.exp(-x) * (1 + x)
 
 
-def fit_residual(zeta, wn, tau, t, y):
-    """Best amplitude A and the rms residual for one (zeta, wn, tau); tau = 0 means no slow part."""
-    fast = second_order_step(zeta, wn, t)
+def fit_residual(fast, tau, t, y):
+    """Best amplitude A and the rms residual for one fast step and one tau; tau = 0 means no slow part."""
     if tau == 0:
         return 1.0, np.sqrt(np.mean((y - fast) ** 2))
     slow = 1 - np.exp(-t / tau)
@@ -96,8 +95,9 @@ def fit(time, response):
     for round_number in range(4):
         for zeta in zetas:
             for wn in wns:
+                fast = second_order_step(zeta, wn, grid)
                 for tau in taus:
-                    amplitude, rms = fit_residual(zeta, wn, tau, grid, y)
+                    amplitude, rms = fit_residual(fast, tau, grid, y)
                     if rms < best[0]:
                         best = (rms, (zeta, wn, tau, amplitude))
         zeta, wn, tau, _ = best[1]
