@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each failure met while designing the regulator, with its cause and its fix.
+Each failure met while designing the regulator, with its cause and its fix. The figures come from
+ngspice on the schematic netlists of the revision in which the failure was met, run outside CI in
+the bench that a note names, or else in a bench or scratch deck of that revision that is not kept.
 
 Mode mirror ratios
 ------------------
@@ -84,9 +86,9 @@ Load steps in low power
 
 In low power the tail is 0.12 uA, so the gate slews at about 0.005 V/us. A 0.5 mA load step with
 1 us edges is then caught only by the Miller capacitor's coupling of the gate to the output, and
-the output moved to 0.93 V on the rise and 1.43 V on the fall at ff_hot. The handover rows that
-include such steps stay open. A load-adaptive tail, the plan's fallback, is the likely fix and
-needs its own review.
+the output moved to 0.93 V on the rise and 1.43 V on the fall in the handover bench at ff_hot. The
+handover rows that include such steps stay open. A load-adaptive tail, the plan's fallback, is the
+likely fix and needs its own review.
 
 Bias current at ss_cold
 -----------------------
