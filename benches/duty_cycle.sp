@@ -16,9 +16,10 @@ rmode mode_drive mode 1k
 xcout vout 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=550 m=550
 
 * 600 ohm until 40 us, then 0.5 mA, 0.1 mA from 70 us, 600 ohm again after the second wake
+* The current load fades out below 50 mV, as a real load does, so the sleeping output cannot be pulled below ground.
 vselect select 0 pwl(0 1 40u 1 41u 0 299u 0 300u 1)
 vcurrent current 0 pwl(0 0 40u 0 41u 0.5m 70u 0.5m 71u 0.1m 300u 0.1m 301u 0)
-bload vout 0 i = v(vout) / 600 * v(select) + v(current)
+bload vout 0 i = v(vout) / 600 * v(select) + v(current) * tanh(v(vout) / 0.02)
 
 xdut vin 0 vref en mode vout ldo
 
@@ -33,6 +34,7 @@ meas tran low_half_min min v(vout) from=64u to=69u
 meas tran low_half_max max v(vout) from=64u to=69u
 meas tran low_tenth_min min v(vout) from=170u to=198u
 meas tran low_tenth_max max v(vout) from=170u to=198u
+meas tran asleep_min_v min v(vout) from=200u to=300u
 meas tran rewake_min min v(vout) from=318u to=330u
 meas tran rewake_max max v(vout) from=318u to=330u
 

@@ -20,28 +20,27 @@ xdut vin 0 vref en mode vout ldo
 .csparam supply_volts = {vdd}
 
 .control
-save v(vout) v(vin) @m.xdut.xregulator.xmirror.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xregulator.xmirror.xm2.msky130_fd_pr__nfet_01v8[id]
+* the bias cell stays schematic, so its output device into the mode mirror names the bias current
+save v(vout) v(vin) @m.xdut.xregulator.xbias.xm14.msky130_fd_pr__pfet_01v8[id]
 
-* tail current of a transient that starts with the supply and en
+* bias current of a transient that starts with the supply and en
 tran 20n 30u
-meas tran high_leg find @m.xdut.xregulator.xmirror.xm3.msky130_fd_pr__nfet_01v8[id] at=29u
-meas tran low_leg find @m.xdut.xregulator.xmirror.xm2.msky130_fd_pr__nfet_01v8[id] at=29u
-let settled = high_leg + low_leg
-set tail_settled = "$&settled"
+meas tran settled find @m.xdut.xregulator.xbias.xm14.msky130_fd_pr__pfet_01v8[id] at=29u
+set bias_settled = "$&settled"
 
 * the operating point of the ac run must match it
 alter vsupply dc = $&supply_volts
 alter ven dc = $&supply_volts
 op
-let tail = @m.xdut.xregulator.xmirror.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xregulator.xmirror.xm2.msky130_fd_pr__nfet_01v8[id]
-let tail_op_error = abs(tail / $tail_settled - 1)
-set tail_op_error = "$&tail_op_error"
+let bias = @m.xdut.xregulator.xbias.xm14.msky130_fd_pr__pfet_01v8[id]
+let bias_op_error = abs(bias / $bias_settled - 1)
+set bias_op_error = "$&bias_op_error"
 ac dec 20 100 1meg
 let rejection = -db(v(vout) / v(vin))
 meas ac rejection_at find rejection at=10k
-let tail_op_error = $tail_op_error
-print tail_op_error
-if tail_op_error < 0.1
+let bias_op_error = $bias_op_error
+print bias_op_error
+if bias_op_error < 0.1
   let psrr_db = rejection_at
   print psrr_db
 else

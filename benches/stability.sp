@@ -25,31 +25,28 @@ vprobe probe 0 dc 0 ac 1
 .csparam supply_volts = {vdd}
 
 .control
-save v(vout) v(divider) v(amplifier_input) @m.xdut.xmirror.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmirror.xm2.msky130_fd_pr__nfet_01v8[id]
+* the bias cell stays schematic, so its output device into the mode mirror names the bias current
+save v(vout) v(divider) v(amplifier_input) @m.xdut.xbias.xm14.msky130_fd_pr__pfet_01v8[id]
 
 * cases: load in mA and mode; the last is high speed at no load, reported only
 compose load_table values 0.5 1 2 0 0.1 0.5 0
 compose mode_table values 1 1 1 0 0 0 1
 
-* tail currents of a transient that starts with the supply and en, high speed then low power, loop closed
+* bias current of a transient that starts with the supply and en, high speed then low power, loop closed
 alter lbreak = 1n
 alter cinject = 1f
 tran 20n 40u
-meas tran high_leg find @m.xdut.xmirror.xm3.msky130_fd_pr__nfet_01v8[id] at=30u
-meas tran low_leg find @m.xdut.xmirror.xm2.msky130_fd_pr__nfet_01v8[id] at=30u
-meas tran high_leg_off find @m.xdut.xmirror.xm3.msky130_fd_pr__nfet_01v8[id] at=39u
-meas tran low_leg_alone find @m.xdut.xmirror.xm2.msky130_fd_pr__nfet_01v8[id] at=39u
-let settled_high = high_leg + low_leg
-let settled_low = high_leg_off + low_leg_alone
-set tail_settled_high = "$&settled_high"
-set tail_settled_low = "$&settled_low"
+meas tran settled_high find @m.xdut.xbias.xm14.msky130_fd_pr__pfet_01v8[id] at=30u
+meas tran settled_low find @m.xdut.xbias.xm14.msky130_fd_pr__pfet_01v8[id] at=39u
+set bias_settled_high = "$&settled_high"
+set bias_settled_low = "$&settled_low"
 
 * one operating point and ac run a case
 alter vsupply dc = $&supply_volts
 alter ven dc = $&supply_volts
 alter lbreak = 1e9
 alter cinject = 1
-set worst_tail_error = 0
+set worst_bias_error = 0
 set pm_hs = 1000
 set pm_lp = 1000
 foreach case 0 1 2 3 4 5 6
@@ -61,15 +58,15 @@ foreach case 0 1 2 3 4 5 6
   alter vload dc = $load_now
   alter vmode dc = $&mode_volts
   op
-  let tail = @m.xdut.xmirror.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmirror.xm2.msky130_fd_pr__nfet_01v8[id]
+  let bias = @m.xdut.xbias.xm14.msky130_fd_pr__pfet_01v8[id]
   if $mode_now > 0.5
-    let tail_error = abs(tail / $tail_settled_high - 1)
+    let bias_error = abs(bias / $bias_settled_high - 1)
   else
-    let tail_error = abs(tail / $tail_settled_low - 1)
+    let bias_error = abs(bias / $bias_settled_low - 1)
   end
-  let previous = $worst_tail_error
-  if tail_error > previous
-    set worst_tail_error = "$&tail_error"
+  let previous = $worst_bias_error
+  if bias_error > previous
+    set worst_bias_error = "$&bias_error"
   end
   ac dec 40 10 100meg
   let gain = -v(divider) / v(amplifier_input)
@@ -97,9 +94,9 @@ foreach case 0 1 2 3 4 5 6
 end
 
 * margins only from operating points that match the settled transient
-let tail_op_error = $worst_tail_error
-print tail_op_error
-if tail_op_error < 0.1
+let bias_op_error = $worst_bias_error
+print bias_op_error
+if bias_op_error < 0.1
   let pm_hs_deg = $pm_hs
   let pm_lp_deg = $pm_lp
   let pm_hs_noload_deg = $pm_hs_noload

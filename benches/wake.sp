@@ -23,7 +23,7 @@ xdut vin 0 vref en mode vout ldo
 save v(vout) v(en) i(vsupply)
 tran 5n 40u
 
-* wake time: en at half supply to the output's last entry into a 2 % band around its final value
+* wake time: en at half supply to the output's last entry into a 2 % band around its regulated value
 let half_supply = supply_volts / 2
 meas tran en_rise when v(en)=half_supply rise=1
 meas tran final avg v(vout) from=35u to=40u
@@ -42,6 +42,16 @@ let wake_us = 1e6 * (settled - en_rise)
 * inrush: peak supply current during the wake-up, load included
 meas tran supply_peak min i(vsupply) from=en_rise to=40u
 let inrush_ma = -1000 * supply_peak
-print wake_us inrush_ma
+print final inrush_ma
+
+* An output that never starts settles somewhere too, so a wake time is printed only when the settled
+* output regulates within 1.15 to 1.25 V and was reached after en.
+if final > 1.15
+  if final < 1.25
+    if wake_us > 0
+      print wake_us
+    end
+  end
+end
 .endc
 .end
