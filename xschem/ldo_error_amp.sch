@@ -8,7 +8,6 @@ T {input pair: W 73.5 L 1.55 from the sizing run of runs/sizing (seed 2026), W L
 T {mirror load: W 160 L 1.15 from the same run, W L 184 um2 for offset} -60 -235 0 0 0.2 0.2 {}
 T {L 1 um or more on M2 and M4 for gds, and headroom of 0.14 V over the pair at ss and -40 C} -60 -210 0 0 0.2 0.2 {}
 T {Cc 22 pF, hand-set, bottom plate on vout: Miller slew 1.1 V/us at 25 uA} 400 -60 0 0 0.2 0.2 {}
-T {estimated wire loads} -60 230 0 0 0.2 0.2 {}
 C {iopin.sym} -260 -200 0 0 {name=p1 lab=vin}
 C {iopin.sym} -260 -170 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -260 -140 0 0 {name=p3 lab=vref}
@@ -91,15 +90,3 @@ C {lab_pin.sym} 220 50 0 1 {name=l16 lab=tail}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=gate}
 C {lab_pin.sym} 400 30 0 0 {name=l18 lab=vout}
-C {parax_cap.sym} 0 300 0 0 {name=C2 gnd=gnd value=15f m=1}
-C {lab_pin.sym} 0 290 0 0 {name=l19 lab=mirror}
-C {parax_cap.sym} 60 300 0 0 {name=C3 gnd=gnd value=20f m=1}
-C {lab_pin.sym} 60 290 0 0 {name=l20 lab=gate}
-C {parax_cap.sym} 120 300 0 0 {name=C4 gnd=gnd value=10f m=1}
-C {lab_pin.sym} 120 290 0 0 {name=l21 lab=tail}
-C {parax_cap.sym} 180 300 0 0 {name=C5 gnd=gnd value=5f m=1}
-C {lab_pin.sym} 180 290 0 0 {name=l22 lab=fb}
-C {parax_cap.sym} 240 300 0 0 {name=C6 gnd=gnd value=5f m=1}
-C {lab_pin.sym} 240 290 0 0 {name=l23 lab=vref}
-C {parax_cap.sym} 300 300 0 0 {name=C7 gnd=gnd value=30f m=1}
-C {lab_pin.sym} 300 290 0 0 {name=l24 lab=vout}
