@@ -1,6 +1,10 @@
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = ldo_bias ldo_enable_clamp ldo_mode_mirror ldo_error_amp ldo_pass ldo_current_limit
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
+PYTHON_EXE ?= python3
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN = ldo_error_amp ldo_mode_mirror
+LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 
 # sizing counts: one evaluation of six corners took 4.7 s on one core, so 48 x 60 ends within 45 minutes on eight
 SIZING_SEED = 2026
@@ -8,11 +12,13 @@ SIZING_POPULATION = 48
 SIZING_GENERATIONS = 60
 SIZING_WORKERS = 8
 
-.PHONY: all setup netlists test signoff sizing sizing-timing clean
+.PHONY: all setup netlists layouts test signoff sizing sizing-timing crossings pictures clean
 
-all: netlists
+all: netlists layouts
 
 netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
 
 # xschem exits 0 even when it writes nothing, so the netlist's presence is checked
 build/xschem/%.spice: xschem/%.sch
@@ -20,13 +26,20 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@
 
+# each script writes its GDS into the folder that it runs in, and Magic exits 0 on a Tcl error, so the GDS is checked
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
 
-test: setup netlists
+test: setup netlists layouts
 	python3 -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists layouts
 	signoff run signoff/ldo.toml
 
 sizing-timing: setup netlists
@@ -38,3 +51,14 @@ sizing: setup netlists
 
 clean:
 	rm -rf build
+
+# every bench of the regulator once at each crossing of runs/crossings/crossings.toml, outside CI
+CROSSINGS = ss_cold_passives_typical ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
+
+crossings: setup netlists layouts
+	python3 runs/crossings/run.py $(CROSSINGS)
+
+# layout pictures for the documents, from the built GDS
+pictures: layouts
+	$(PYTHON_EXE) doc/layout_pictures.py build/layout/ldo_error_amp.gds doc/ldo_error_amp_layout.png
+	$(PYTHON_EXE) doc/layout_pictures.py build/layout/ldo_mode_mirror.gds doc/ldo_mode_mirror_layout.png

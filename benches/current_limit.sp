@@ -18,9 +18,10 @@ vload load_setting 0 pwl(0 2 30u 2 130u 7)
 vheld held 0 dc 0
 bload vout 0 i = (1 - v(held)) * 1m * v(load_setting) * tanh(v(vout) / 0.02) + v(held) * v(vout) / 150
 
-* 1 uA into the pass gate at 200 us, 4 % of the tail current
+* 1 uA into the pass gate at 40 us, 4 % of the tail current, only in the held run
 xdut vin 0 vref en mode vout fb fb gate ldo_regulator
-istep 0 gate pwl(0 0 200u 0 200.0002u 1u)
+vstep step_shape 0 pwl(0 0 40u 0 40.0002u 1)
+bstep 0 gate i = 1u * v(held) * v(step_shape)
 
 .control
 save v(vout) @m.xdut.xlimit.xm10.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpass.xm1.msky130_fd_pr__pfet_01v8[id]
@@ -33,11 +34,12 @@ meas tran tripped when pull_up_ua=1 rise=1 td=30u
 let pass_ma = 1000 * abs(@m.xdut.xpass.xm1.msky130_fd_pr__pfet_01v8[id])
 meas tran trip_ma find pass_ma at=tripped
 
-* margin: held in limit by 150 ohm, pull-up current from the step onward for the fit
+* Margin: held in limit by 150 ohm, pull-up current from the step onward for the fit. The 1 ns
+* maximum step holds from the start of the run, so the step comes as soon as the held output settles.
 alter vheld dc = 1
-tran 1n 203u 200u 1n
+tran 1n 43u 40u 1n
 let step_response = abs(@m.xdut.xlimit.xm10.msky130_fd_pr__pfet_01v8[id])
-meas tran held_vout find v(vout) at=200u
+meas tran held_vout find v(vout) at=40u
 wrdata step_limit.txt step_response
 print held_vout
 .endc

@@ -7,10 +7,10 @@ vreference reference 0 0.9
 rreference reference vref 10k
 ireference vin iref pwl(0 0 1u 1u)
 
-* tail from the mode mirror's devices in high speed: a diode of 8 unit fingers and 216 units on the tail
-xdiode iref iref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+* tail from the mode mirror's devices in high speed: a diode of one 8 um unit and 27 units on the tail
+xdiode iref iref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xtail tail iref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=216 nf=216 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xtail tail iref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=216 nf=27 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 * pass device, 1 nF of mim decoupling, and 2 mA that fades out below 50 mV

@@ -96,3 +96,112 @@ Bias current at ss_cold
 The bias draws 4.5 uA at ss_cold against a budget of 5 to 7 uA, because the flat current scales as
 1/R and res_high_po moves about 15 % between corners. The budget is not a row of the
 specification, and the quiescent rows are met.
+
+Bias start-up without the mirror's devices
+------------------------------------------
+
+bias_start read the start-up from the mode mirror's diode current, which the drawn mirror no longer
+names once it is extracted. It now reads the bias cell's output device into iamp (M14), which stays
+schematic. That current reaches 90 % within 0.05 to 0.25 us, where the diode's current took 0.49 to
+0.66 us, because the diode's gate node then still charges from the 1 uA. That charging is part of
+the wake-up and stays inside wake_time.
+
+Negative values in compose
+--------------------------
+
+bias_start took the later of its start times by `compose starts values $&a $&b` and a maximum. When
+the second value was negative (the fast ramp's bias runs before the ramp ends, -0.08 us at ff, 85 C,
+1.95 V with res high) ngspice read the pair as a subtraction and printed -0.045 us. The bench now takes
+the maximum as (a + b + abs(a - b)) / 2.
+
+Slow supply ramp
+----------------
+
+The 10 ms ramp in the same deck as the fast cases forced a 10 ns step over 10 ms on three regulators,
+660 s a corner on the schematic (review finding R3-2). It now has a deck of its own (bias_ramp) with
+one regulator and a 100 ns step, which took 22 s at tt on the schematic. At every corner the bias reaches 90 % of its current milliseconds before the ramp reaches
+98 % of the supply, so the delay left after the supply is up reads zero; the lead itself is printed as
+lag_us.
+
+Sleeping output in the duty cycle
+---------------------------------
+
+The duty cycle's 0.1 mA sink was an ideal current, which kept pulling while the regulator slept and
+drove the output to -1.95 V, a state that no load can make. It now fades out below 50 mV as the other
+benches' loads do, and the bench prints the lowest output while asleep.
+
+Wake time of a regulator that never starts
+------------------------------------------
+
+wake took its 2 % band around whatever the output settled at, so with the start-up injector grounded
+it read 2.72 us at tt from an output that stayed near 0 V. The band is still taken around the settled
+output, but a wake time is printed only when that output regulates within 1.15 to 1.25 V and was
+reached after en, so such a run gives no figure and the row fails.
+
+Via enclosure on the generated devices
+--------------------------------------
+
+The device generator's source and drain strips of metal1 are 0.23 um wide, and a via1 dropped on
+them left less metal round the cut than via.5a asks (424 errors in Magic's rules for the amplifier,
+272 in KLayout's deck for the first mirror). Every via1 now sits on its own pad of metal1 and metal2,
+0.26 um wide along a strip in the amplifier and 0.32 um square in the mirror.
+
+Device centres in the amplifier
+-------------------------------
+
+With gate contacts on one side only, the generator centres a device's bounding box, not its
+diffusion, which put the nfet 0.155 um and the pfet 0.18 um off the common centroid. Every device of
+the amplifier keeps gate contacts at both ends, so each cell's centre is its device's centre.
+
+Miller capacitor array
+----------------------
+
+With the generator's bottom-plate connection on, the bottom plates' metal4 strips reach the same
+edges as the top plates' stubs, so the columns could not be joined on metal4 without a short. The
+twelve units are drawn without it, with the bottom plates joined on metal3 across the gaps and the top
+plates on a metal4 strap.
+
+Extracted capacitance under the Miller capacitor
+------------------------------------------------
+
+Magic's extraction counts the overlap of metal4 over metal3 under the MIM top plates as 0.99 pF of
+wiring between gate and vout, although the top plate lies between them. That is 4.5 % on the 21.9 pF
+of Cc, and it alone makes the block's unity-gain frequency read 4 % below the schematic's: with that
+capacitor deleted from the extraction the figure agrees within 0.1 %. The extraction is signed off as
+it is, so the whole-loop figures carry the extra capacitance.
+
+Generated subcells and saved views
+----------------------------------
+
+A first mirror script saved its cell, so the next run loaded the saved .mag, whose generated
+subcells had not been saved, and `gds write` failed with "Failure to read entire subtree". The
+scripts now write only the GDS, which holds the generated devices whole.
+
+Width of a multi-finger switch
+------------------------------
+
+LVS read the mode switch as W 20 against the schematic's 10, because the generator's w is the width
+of one finger. The switch is drawn as w 5 with nf 2.
+
+Substrate taps inside the mirror array
+--------------------------------------
+
+With taps only in a ring round the eight rows of the first mirror, Magic's LU.2 rule found 23
+places more than 15 um from a p-tap, and a tap bar across the array cleared them. The redrawn mirror
+is narrower, but the ring's right side lies beyond the metal3 spines and the switch, and 3 places of
+the array's right half were still too far from a tap. A p-tap column now runs between the array and
+the spines.
+
+Finger plan of the mode mirror
+------------------------------
+
+The first drawn mirror had 224 unit fingers of 1 um by 1 um (diode 8, low-power leg 1, high-speed
+leg 215). Magic extracts one device a finger, so with its dummies the mirror became 242 devices, and
+every whole-loop bench ran five times slower than on the schematic (wake at tt 1.9 s against
+10.4 s, duty_cycle 4.7 s against 22.9 s). The lone 1 um2 low-power device also had about 11 % sigma
+of mismatch, so 3 of 20 samples at tt read above the 0.15 uA budget (0.109 to 0.154 uA). The
+schematic's multi-finger devices (W 8 nf 8) also took a threshold 4 to 5 mV below that of the
+extracted single fingers at ss_cold, so the schematic read the low-power tail 10 % low there. The
+mirror now counts units of one 8 um by 1 um finger: the diode is one unit, the high-speed leg 27
+units (216 um against the sizing run's 215 um), and the low-power leg eight units in series. Every
+finger of the schematic and the layout then has the same width.

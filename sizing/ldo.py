@@ -33,9 +33,14 @@ GENES = [
     Gene("pair_length", 0.5, 2.0, step=0.05),
     Gene("load_width", 10, 160, step=0.5, log=True),
     Gene("load_length", 0.5, 3.0, step=0.05),
-    Gene("high_speed_fingers", 120, 280, step=1),
+    Gene("high_speed_units", 15, 35, step=1),
     Gene("mirror_length", 1.0, 4.0, step=0.1),
 ]
+
+# The mode mirror counts equal units of one 8 um finger: the diode is one, the high-speed leg is a gene's
+# count of them in parallel, and the low-power leg is eight in series, XM2 on top.
+MIRROR_UNIT_WIDTH = 8
+LOW_POWER_STACK = ["XM2", "XM5", "XM6", "XM7", "XM8", "XM9", "XM10", "XM11"]
 
 # the hand sizes that the first schematic carried
 HAND_SIZES = {
@@ -43,7 +48,7 @@ HAND_SIZES = {
     "pair_length": 1.0,
     "load_width": 40,
     "load_length": 1.0,
-    "high_speed_fingers": 200,
+    "high_speed_units": 25,
     "mirror_length": 2.0,
 }
 
@@ -100,10 +105,10 @@ def sized_cells(genes, netlists):
     for device in ("XM3", "XM4"):
         amplifier = resize(amplifier, device, genes["load_width"], genes["load_length"], fingers(genes["load_width"]))
     mirror = netlists["ldo_mode_mirror"]
-    for device in ("XM1", "XM2"):
+    for device in ("XM1", *LOW_POWER_STACK):
         mirror = resize(mirror, device, length=genes["mirror_length"])
-    high = int(genes["high_speed_fingers"])
-    mirror = resize(mirror, "XM3", high, genes["mirror_length"], high)
+    units = int(genes["high_speed_units"])
+    mirror = resize(mirror, "XM3", MIRROR_UNIT_WIDTH * units, genes["mirror_length"], units)
     return {**netlists, "ldo_error_amp": amplifier, "ldo_mode_mirror": mirror}
 
 

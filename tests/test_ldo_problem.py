@@ -75,3 +75,24 @@ def test_headroom_constraint_sign():
     _, missed = terms(problem, figures({("ss_cold", "pair_headroom"): 0.05}))
     assert met["pair_headroom"] < 0 < missed["pair_headroom"]
     assert math.isclose(missed["pair_headroom"], 0.5)
+
+
+MIRROR = "\n".join(
+    [".subckt ldo_mode_mirror gnd iref tail mode",
+     "XM1 iref iref gnd gnd sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 mult=1 m=1",
+     "XM3 tail iref leg gnd sky130_fd_pr__nfet_01v8 L=1 W=216 nf=27 mult=1 m=1",
+     "XM4 leg mode gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 mult=1 m=1"]
+    + [f"{device} a{index} iref b{index} gnd sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 mult=1 m=1"
+       for index, device in enumerate(ldo.LOW_POWER_STACK)]
+    + [".ends"])
+
+
+def test_mirror_sizes_count_units_of_the_diode():
+    genes = {**ldo.HAND_SIZES, "high_speed_units": 19, "mirror_length": 1.5}
+    amplifier = "\n".join(f"XM{index} a b c d sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2" for index in range(1, 5))
+    mirror = ldo.sized_cells(genes, {"ldo_error_amp": amplifier, "ldo_mode_mirror": MIRROR})["ldo_mode_mirror"]
+    assert "XM3 tail iref leg gnd sky130_fd_pr__nfet_01v8 L=1.5 W=152 nf=19 " in mirror
+    assert "XM1 iref iref gnd gnd sky130_fd_pr__nfet_01v8 L=1.5 W=8 nf=1 " in mirror
+    for device in ldo.LOW_POWER_STACK:
+        assert f"{device} " in mirror and f"L=1.5 W=8 nf=1" in mirror.split(f"{device} ")[1].split("\n")[0]
+    assert "XM4 leg mode gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2" in mirror

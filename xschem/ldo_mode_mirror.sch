@@ -4,11 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {reference diode: 1 uA from the bias, 1 um fingers throughout so the ratios hold} -60 -150 0 0 0.2 0.2 {}
-T {low-power leg: 1/8 of the diode, always on} 140 -150 0 0 0.2 0.2 {}
-T {high-speed leg: 215 fingers, 27 times the diode, and L 1 from the sizing run of runs/sizing (seed 2026)} 340 -150 0 0 0.2 0.2 {}
-T {switch: W 10 so its Vds stays under 5 mV} 340 130 0 0 0.2 0.2 {}
-T {estimated wire loads} -60 230 0 0 0.2 0.2 {}
+T {M1, reference diode: one unit, 8 um by 1 um, from the bias's 1 uA} 60 -10 0 0 0.2 0.2 {}
+T {M3, high-speed leg: 27 units, 216 um against the sizing run's 215 um (0.5 % more), L 1 from that run (runs/sizing, seed 2026)} 60 110 0 0 0.2 0.2 {}
+T {M4, mode switch: W 10 so its Vds stays under 5 mV} 60 230 0 0 0.2 0.2 {}
+T {M2, M5 to M11, low-power leg: eight units in series, one eighth of the diode, 64 um2 for matching} 60 350 0 0 0.2 0.2 {}
 C {iopin.sym} -260 -200 0 0 {name=p1 lab=gnd}
 C {ipin.sym} -260 -170 0 0 {name=p2 lab=iref}
 C {iopin.sym} -260 -140 0 0 {name=p3 lab=tail}
@@ -16,7 +15,7 @@ C {ipin.sym} -260 -110 0 0 {name=p4 lab=mode}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 W=8
 L=1
-nf=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -31,8 +30,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=gnd}
 C {lab_pin.sym} 20 30 0 1 {name=l4 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2
-W=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=M2
+W=8
 L=1
 nf=1
 mult=1
@@ -45,14 +44,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=tail}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=iref}
-C {lab_pin.sym} 220 0 0 1 {name=l7 lab=gnd}
-C {lab_pin.sym} 220 30 0 1 {name=l8 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3
-W=215
+C {lab_pin.sym} 20 330 0 1 {name=l5 lab=tail}
+C {lab_pin.sym} -20 360 0 0 {name=l6 lab=iref}
+C {lab_pin.sym} 20 360 0 1 {name=l7 lab=gnd}
+C {lab_pin.sym} 20 390 0 1 {name=l8 lab=low1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M3
+W=216
 L=1
-nf=215
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,11 +62,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=iref}
-C {lab_pin.sym} 420 0 0 1 {name=l11 lab=gnd}
-C {lab_pin.sym} 420 30 0 1 {name=l12 lab=leg}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M4
+C {lab_pin.sym} 20 90 0 1 {name=l9 lab=tail}
+C {lab_pin.sym} -20 120 0 0 {name=l10 lab=iref}
+C {lab_pin.sym} 20 120 0 1 {name=l11 lab=gnd}
+C {lab_pin.sym} 20 150 0 1 {name=l12 lab=leg}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M4
 W=10
 L=0.15
 nf=2
@@ -81,15 +80,133 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 70 0 1 {name=l13 lab=leg}
-C {lab_pin.sym} 380 100 0 0 {name=l14 lab=mode}
-C {lab_pin.sym} 420 100 0 1 {name=l15 lab=gnd}
-C {lab_pin.sym} 420 130 0 1 {name=l16 lab=gnd}
-C {parax_cap.sym} 0 300 0 0 {name=C1 gnd=gnd value=10f m=1}
-C {lab_pin.sym} 0 290 0 0 {name=l17 lab=iref}
-C {parax_cap.sym} 60 300 0 0 {name=C2 gnd=gnd value=8f m=1}
-C {lab_pin.sym} 60 290 0 0 {name=l18 lab=tail}
-C {parax_cap.sym} 120 300 0 0 {name=C3 gnd=gnd value=3f m=1}
-C {lab_pin.sym} 120 290 0 0 {name=l19 lab=leg}
-C {parax_cap.sym} 180 300 0 0 {name=C4 gnd=gnd value=5f m=1}
-C {lab_pin.sym} 180 290 0 0 {name=l20 lab=mode}
+C {lab_pin.sym} 20 210 0 1 {name=l13 lab=leg}
+C {lab_pin.sym} -20 240 0 0 {name=l14 lab=mode}
+C {lab_pin.sym} 20 240 0 1 {name=l15 lab=gnd}
+C {lab_pin.sym} 20 270 0 1 {name=l16 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M5
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 410 0 1 {name=l17 lab=low1}
+C {lab_pin.sym} -20 440 0 0 {name=l18 lab=iref}
+C {lab_pin.sym} 20 440 0 1 {name=l19 lab=gnd}
+C {lab_pin.sym} 20 470 0 1 {name=l20 lab=low2}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M6
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 490 0 1 {name=l21 lab=low2}
+C {lab_pin.sym} -20 520 0 0 {name=l22 lab=iref}
+C {lab_pin.sym} 20 520 0 1 {name=l23 lab=gnd}
+C {lab_pin.sym} 20 550 0 1 {name=l24 lab=low3}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M7
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 570 0 1 {name=l25 lab=low3}
+C {lab_pin.sym} -20 600 0 0 {name=l26 lab=iref}
+C {lab_pin.sym} 20 600 0 1 {name=l27 lab=gnd}
+C {lab_pin.sym} 20 630 0 1 {name=l28 lab=low4}
+C {sky130_fd_pr/nfet_01v8.sym} 0 680 0 0 {name=M8
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 650 0 1 {name=l29 lab=low4}
+C {lab_pin.sym} -20 680 0 0 {name=l30 lab=iref}
+C {lab_pin.sym} 20 680 0 1 {name=l31 lab=gnd}
+C {lab_pin.sym} 20 710 0 1 {name=l32 lab=low5}
+C {sky130_fd_pr/nfet_01v8.sym} 0 760 0 0 {name=M9
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 730 0 1 {name=l33 lab=low5}
+C {lab_pin.sym} -20 760 0 0 {name=l34 lab=iref}
+C {lab_pin.sym} 20 760 0 1 {name=l35 lab=gnd}
+C {lab_pin.sym} 20 790 0 1 {name=l36 lab=low6}
+C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=M10
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 810 0 1 {name=l37 lab=low6}
+C {lab_pin.sym} -20 840 0 0 {name=l38 lab=iref}
+C {lab_pin.sym} 20 840 0 1 {name=l39 lab=gnd}
+C {lab_pin.sym} 20 870 0 1 {name=l40 lab=low7}
+C {sky130_fd_pr/nfet_01v8.sym} 0 920 0 0 {name=M11
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 890 0 1 {name=l41 lab=low7}
+C {lab_pin.sym} -20 920 0 0 {name=l42 lab=iref}
+C {lab_pin.sym} 20 920 0 1 {name=l43 lab=gnd}
+C {lab_pin.sym} 20 950 0 1 {name=l44 lab=gnd}
