@@ -40,6 +40,8 @@ test: setup netlists layouts
 	python3 -m pytest -q tests
 
 signoff: setup netlists layouts
+	signoff run signoff/ldo_error_amp.toml
+	signoff run signoff/ldo_mode_mirror.toml
 	signoff run signoff/ldo.toml
 
 sizing-timing: setup netlists

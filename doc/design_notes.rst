@@ -205,3 +205,22 @@ extracted single fingers at ss_cold, so the schematic read the low-power tail 10
 mirror now counts units of one 8 um by 1 um finger: the diode is one unit, the high-speed leg 27
 units (216 um against the sizing run's 215 um), and the low-power leg eight units in series. Every
 finger of the schematic and the layout then has the same width.
+
+Run time of the limiter bench
+-----------------------------
+
+current_limit injected its gate step at 200 us and recorded from there with a 1 ns maximum step, but
+ngspice holds the maximum step from the start of a run, so the held case took 210,000 time points:
+129 s of the bench's 135 s at tt on the extracted loop. The held output settles within a few
+microseconds, so the step now comes at 40 us, and a B source gates it off in the trip run. The bench
+took 33 s at tt and read the same margin (89.72 degrees) and trip current (3.80 mA).
+
+Leakage at the hot crossing with res high
+-----------------------------------------
+
+At ff, 85 C and 1.95 V with res and cap high, one of the crossings run outside CI, the output in
+low power at no load settled at 1.258 V, above the 1.25 V limit. The pass device's leakage with its
+gate near vin is then larger than the 6.3 uA that the divider draws with res high, and the divider
+is all that the output can sink. The short pass device is the cause, as for the stretch row's
+shutdown leakage. Lengthening it or a load-adaptive bleed changes the loop and needs its own
+review, so the case is listed in signoff/pending with its figure.

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through it at the worst corner.
 Each finding below gives its failing case, its severity, the fix or the reason for none, and the
-bench, row or run that covers it with the result that run gave. Results come from the schematic in
-``signoff sim signoff/ldo.toml BENCH --corner CORNER`` unless another run is named. DR-1 to DR-10
-are the findings of the first review of the plan, R2-1 to R2-3 those of a second.
+bench, row or run that covers it with the result that run gave. DR-1 to DR-10 are the findings of
+the first review of the plan, R2-1 to R2-3 those of a second, and R3-1 to R3-7 those of a review of
+the layout, model and fault plan against the first circuit. Results of DR-1 to R2-3 come from the
+schematic in ``signoff sim signoff/ldo.toml BENCH --corner CORNER`` unless another run is named.
+Results of R3-1 to R3-7 come from ``signoff run signoff/ldo.toml`` with the amplifier and the mode
+mirror extracted (capacitance only) and the other cells schematic, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +132,64 @@ are the findings of the first review of the plan, R2-1 to R2-3 those of a second
      - row psrr_hot; runs/sizing
      - 39.65 dB in the row. The sizing record gives fu of 0.93 MHz and 39.6 dB at ss_hot. Phase
        margin at ff_hot 47.4 degrees.
+   * - R3-1
+     - Any corner, the loop with the mirror extracted: stability, psrr and bias_start read the mode
+       mirror's devices, which extraction renumbers, so their measures fail and pm_high_speed,
+       pm_low_power, psrr, psrr_hot and bias_startup fail at every corner.
+     - critical
+     - The benches read the bias cell's output device into iamp (M14), which stays schematic, and
+       node voltages. The operating-point check compares that bias current.
+     - rows pm_high_speed, pm_low_power, psrr, psrr_hot, bias_startup
+     - Every row measured at every corner on the extracted loop. Bias current of the ac operating
+       points within 0.01 % of the settled transient's.
+   * - R3-2
+     - bias_start simulates three regulators for 10 ms at a 10 ns maximum step, 660 s a corner on
+       the schematic, and extraction multiplies the device count.
+     - major
+     - The 10 ms ramp in a deck of its own (bias_ramp) with one regulator and a 100 ns step, held to
+       2 us by row bias_ramp_startup. The mode mirror redrawn in units of one 8 um finger (46
+       extracted devices instead of 242), and the limiter's gate step moved from 200 us to 40 us.
+     - row bias_ramp_startup; the run's wall time
+     - The bias runs 1.9 to 3.3 ms before the ramp reaches 98 % of the supply, so the row reads 0 us
+       at every corner. The whole run took 7 min 19 s on eight cores (54 CPU minutes).
+   * - R3-3
+     - A fault patched into a drawn cell's schematic changes only LVS, since the loop simulates the
+       extraction.
+     - major
+     - The circuit fault goes into ldo_bias, which stays schematic. The layout fault goes into the
+       amplifier's layout script and is aimed at LVS.
+     - faults of signoff/ldo.toml and signoff/ldo_error_amp.toml
+     - Both faults caught (R3-7 below; LVS of ldo_error_amp fails on the open mirror diode).
+   * - R3-4
+     - No row bounds the output's peak on a 1 us supply ramp with en tied high, so the behaviour of
+       DR-10 can regress unseen.
+     - minor
+     - Row vout_peak holds it to 1.35 V at every corner.
+     - row vout_peak
+     - 1.277 to 1.294 V, highest at ff_hot.
+   * - R3-5
+     - duty_cycle's 0.1 mA ideal sink keeps pulling while the regulator sleeps and drives the output
+       to -1.95 V, a state that no load can make.
+     - major
+     - The sleep load fades out below 50 mV, and the bench prints the lowest output while asleep.
+     - rows function and function_typical
+     - 7.24 to 7.89 mV. Lowest output asleep 0.0 V at ss_cold, 16 mV at ff_hot.
+   * - R3-6
+     - handover_low and handover_high fail on the low-power load steps that the bench adds after the
+       handovers (0.93 V and 1.43 V at ff_hot), not on the handovers.
+     - major
+     - handover holds only the two mode changes with 0.5 mA drawn. The bench lp_step holds the
+       low-power steps in rows lp_step_low and lp_step_high, listed in signoff/pending.
+     - rows handover_low, handover_high, lp_step_low, lp_step_high
+     - Handovers 1.186 to 1.227 V, met. Low-power steps 0.930 V and 1.436 V at ff_hot, unmet and
+       listed.
+   * - R3-7
+     - With the bias's start-up injector (M23) gated from gnd, the output stays near 0 V, yet wake
+       printed 2.72 us at tt, because its band was taken around whatever the output settled at.
+     - major
+     - No wake time is printed unless the settled output lies within 1.15 to 1.25 V and is reached
+       after en. The slip is the planted circuit fault (tests/faults/bias_injector_grounded.patch).
+     - row wake_time; faults of signoff/ldo.toml
+     - The fault fails wake_time at every corner (settled output 0.14 mV at tt, 48 mV at ff_hot).
+       Without it, 1.71 to 3.51 us.
+

@@ -1,0 +1,44 @@
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CONFIG = "runs/crossings/crossings.toml"
+RECORD = Path("runs/crossings")
+WORKERS = 4
+
+
+def benches():
+    with open("signoff/ldo.toml", "rb") as file:
+        return [bench["name"] for bench in tomllib.load(file)["bench"]]
+
+
+def simulate(job):
+    bench, corner = job
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", f"build/crossings/{corner}/{bench}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    return bench, corner, " ".join(command), result.returncode, result.stdout + result.stderr
+
+
+def main(corners):
+    jobs = [(bench, corner) for corner in corners for bench in benches()]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(simulate, jobs))
+
+    # one record a corner, each bench with its command, exit code and what it printed
+    for corner in corners:
+        lines = [f"# {corner}", ""]
+        for bench, bench_corner, command, code, output in results:
+            if bench_corner != corner:
+                continue
+            lines += [f"## {bench}", "", f"    {command}", f"    exit {code}", ""]
+            lines += [f"    {line}" for line in output.splitlines() if not line.startswith("Not a sign-off")]
+            lines.append("")
+        (RECORD / f"{corner}.md").write_text("\n".join(lines))
+    failed = sum(code != 0 for *_, code, _ in results)
+    print(f"{len(results)} runs, {failed} exited non-zero; records in {RECORD}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
