@@ -204,7 +204,10 @@ schematic's multi-finger devices (W 8 nf 8) also took a threshold 4 to 5 mV belo
 extracted single fingers at ss_cold, so the schematic read the low-power tail 10 % low there. The
 mirror now counts units of one 8 um by 1 um finger: the diode is one unit, the high-speed leg 27
 units (216 um against the sizing run's 215 um), and the low-power leg eight units in series. Every
-finger of the schematic and the layout then has the same width.
+finger of the schematic and the layout then has the same width. The redrawn mirror extracts to 46
+devices, its low-power tail spreads 0.121 to 0.139 uA over 20 samples at each corner, and wake at
+tt took 9.4 s in `signoff sim` with both drawn cells extracted (extraction included), against 2.5 s
+on the schematic.
 
 Run time of the limiter bench
 -----------------------------
