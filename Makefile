@@ -55,10 +55,8 @@ clean:
 	rm -rf build
 
 # every bench of the regulator once at each crossing of runs/crossings/crossings.toml, outside CI
-CROSSINGS = ss_cold_passives_typical ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
-
 crossings: setup netlists layouts
-	python3 runs/crossings/run.py $(CROSSINGS)
+	python3 runs/crossings/run.py
 
 # layout pictures for the documents, from the built GDS
 pictures: layouts

@@ -14,6 +14,11 @@ def benches():
         return [bench["name"] for bench in tomllib.load(file)["bench"]]
 
 
+def crossings():
+    with open(CONFIG, "rb") as file:
+        return [corner["name"] for corner in tomllib.load(file)["corner"]]
+
+
 def simulate(job):
     bench, corner = job
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", f"build/crossings/{corner}/{bench}"]
@@ -41,4 +46,4 @@ def main(corners):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    main(sys.argv[1:] or crossings())
