@@ -12,7 +12,7 @@ SIZING_POPULATION = 48
 SIZING_GENERATIONS = 60
 SIZING_WORKERS = 8
 
-.PHONY: all setup netlists layouts test signoff sizing sizing-timing crossings pictures clean
+.PHONY: all setup netlists layouts test signoff sizing sizing-timing crossings pictures clean curves
 
 all: netlists layouts
 
@@ -62,3 +62,8 @@ crossings: setup netlists layouts
 pictures: layouts
 	$(PYTHON_EXE) doc/layout_pictures.py build/layout/ldo_error_amp.gds doc/ldo_error_amp_layout.png
 	$(PYTHON_EXE) doc/layout_pictures.py build/layout/ldo_mode_mirror.gds doc/ldo_mode_mirror_layout.png
+
+# datasheet curves under doc/, from named simulation runs
+curves: netlists layouts
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib numpy
+	python3 doc/curves.py
