@@ -12,7 +12,7 @@ SIZING_POPULATION = 48
 SIZING_GENERATIONS = 60
 SIZING_WORKERS = 8
 
-.PHONY: all setup netlists layouts test signoff sizing sizing-timing crossings pictures clean curves
+.PHONY: all setup netlists layouts test signoff sizing sizing-timing crossings pictures clean curves duty-record
 
 all: netlists layouts
 
@@ -67,3 +67,9 @@ pictures: layouts
 curves: netlists layouts
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib numpy
 	python3 doc/curves.py
+
+# the fitted model through 1000 wake and sleep cycles in each mode at one corner, outside CI
+duty-record: DUTY_CORNER ?= tt
+duty-record: setup netlists layouts
+	signoff sim signoff/ldo.toml model --corner $(DUTY_CORNER)
+	python3 -m model.duty $(DUTY_CORNER)
