@@ -227,3 +227,60 @@ gate near vin is then larger than the 6.3 uA that the divider draws with res hig
 is all that the output can sink. The short pass device is the cause, as for the stretch row's
 shutdown leakage. Lengthening it or a load-adaptive bleed changes the loop and needs its own
 review, so the case is listed in signoff/pending with its figure.
+
+Drain voltage of the pass device in the model
+---------------------------------------------
+
+The first model scaled the pass current by (1 + lambda Vsd). At tt the pass device carries 47 %
+more current at 0.7 V of drain voltage than at 0.5 V for the same gate voltage in the load range,
+and the lambda that fits it came out negative through the formula's pole. At 0.15 um the drain
+lowers the threshold, so the model now takes the threshold as pass_threshold - pass_dibl Vsd, and the
+bench reads pass_dibl from the shift in gate drive between the curves at 1.1 and 1.3 V of output
+(0.13 V/V at tt).
+
+Fit range of the pass current
+-----------------------------
+
+Fitted on log current from 1 nA to 10 mA, the exponential-to-square-law curve missed the load range
+by up to 24 % and its slope by 6 %, since no single slope factor holds over seven decades of this
+device. The fit now takes 50 uA to 6 mA, which leaves 2.4 to 2.7 % of current error from 0.1 to 4 mA
+at the three corners, and reads 15 % low at the 7.5 uA of the divider alone, which moves only the
+gate voltage at no load.
+
+Limit read with the output held
+-------------------------------
+
+The limit deck first held the output at 1.0 V with a voltage source and read its current. The
+limiter's loop, with no output pole, then cycled between 3.2 and 5.2 mA. The deck now loads the
+output with 1 nF and 150 ohm, as the current limit bench does, and settles within 0.1 %.
+
+String tests in ngspice's control language
+------------------------------------------
+
+The amplifier deck looped over the modes as `foreach mode high low` and branched on `if $mode =
+high`. ngspice evaluates that as an expression of vectors named high and low, found none, and took
+the else branch both times, so both files labelled high held the low-power curves. The loop now runs
+over numbers and sets the name in each branch.
+
+Start-up lag of the model
+-------------------------
+
+The model's enable lag first took the bias current's rise (0.20 us to 90 % at tt), and the model
+woke in 2.21 us where the transistors take 2.57 us in the wake bench, 12 to 14 % early at every
+corner. The bias current then still charges the mode mirror's gates, so the tail reaches 90 % only
+0.83 us after en. Timing the one lag by the tail instead held the gate clamp on until the tail was
+up, and the model woke in 3.17 us. The model now has two lags: the bias's (start_delay), which
+releases the gate clamp, and the mirror's (mirror_delay, from the time between the bias's and the
+tail's rise), which scales the tail. The model then woke in 2.41, 3.34 and 1.67 us against 2.57,
+3.51 and 1.71 us at tt, ss_cold and ff_hot, in scratch runs of benches/wake.sp with the model in the
+regulator's place, outside CI. The load step's figures did not move.
+
+Sleeping supply current with a load
+-----------------------------------
+
+The shutdown bench has no load, so the sleeping output floats near 1.07 V at ff_hot and the pass
+device leaks 8 uA. In the duty record the load pulls the sleeping output to ground, the pass device
+has the whole supply across it, and the supply current asleep is 92 uA at ff_hot in the model, and
+about 90 uA with the transistors in a scratch run of the shutdown bench with a 0.5 mA load that
+fades below 50 mV. The stretch row's figure is therefore the lighter case. The pass device's length
+sets both, so the cure is the one for the stretch row.

@@ -116,7 +116,7 @@ def characterise_pass(corner):
 def characterise_amplifier(corner, gate_volts):
     folder = corner["folder"] / "amplifier"
     includes = [corner["header"], corner["netlist"]]
-    names = ["bias_start", "tail_op_error"]
+    names = ["bias_start", "tail_start", "tail_op_error"]
     for mode in ("high", "low"):
         names += [f"tail_{mode}", f"supply_current_{mode}", f"miller_cap_{mode}", f"gate_cap_{mode}"]
     figures = simulate(
@@ -128,7 +128,12 @@ def characterise_amplifier(corner, gate_volts):
     if figures["tail_op_error"] > 0.05:
         raise BenchError(f"the operating point's tail differs from the transient's by {100 * figures['tail_op_error']:.1f} %")
 
-    parameters = {"start_delay": fit.lag_from_rise(figures["bias_start"])}
+    # The bias releases the gate clamp, and the tail follows only once the bias current has charged
+    # the mirror's gates, so the mirror's lag takes the time between the two.
+    parameters = {
+        "start_delay": fit.lag_from_rise(figures["bias_start"]),
+        "mirror_delay": fit.lag_from_rise(figures["tail_start"] - figures["bias_start"]),
+    }
     for mode in ("high", "low"):
         tail = figures[f"tail_{mode}"]
         feedback, _, current = read_pairs(folder / f"amplifier_input_{mode}", 2)
@@ -193,11 +198,12 @@ def compile_model(folder):
     return target
 
 
-def load_step_decks(corner, model_spice, osdi):
+def load_step_decks(corner, model_spice, osdi, deck=None):
     """The load step bench with the transistors, and the same deck with the model in their place."""
-    text = LOAD_STEP.read_text()
+    deck = Path(deck or LOAD_STEP)
+    text = deck.read_text()
     if text.count(TOP_LEVEL_INCLUDE + "\n") != 1 or text.count(".endc") != 1:
-        raise BenchError(f"{LOAD_STEP.name} no longer has one '{TOP_LEVEL_INCLUDE}' and one .endc")
+        raise BenchError(f"{deck.name} no longer has one '{TOP_LEVEL_INCLUDE}' and one .endc")
     title, body = text.split("\n", 1)
     body = body.replace(".endc", "echo end_of_figures = 1\n.endc")
     transistors = "\n".join([

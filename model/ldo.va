@@ -6,8 +6,8 @@ module ldo(vin, gnd, vref, en, mode, vout);
     input vref, en, mode;
     electrical vin, gnd, vref, en, mode, vout;
 
-    // internal states: the pass gate, the enable's start-up and the mirror's delayed half
-    electrical gate, start, mirror_half;
+    // internal states: the pass gate, the bias's and the mirror's start-up, and the mirror's delayed half
+    electrical gate, start, mirror_start, mirror_half;
 
     // error amplifier, each mode
     parameter real tail_high = 25e-6 from (0:inf);
@@ -45,10 +45,11 @@ module ldo(vin, gnd, vref, en, mode, vout);
     parameter real current_limit = 3.8e-3 from (0:inf);
     parameter real limit_sharpness = 4 from [1:inf);
     parameter real start_delay = 100e-9 from (0:inf);
+    parameter real mirror_delay = 300e-9 from (0:inf);
     parameter real enable_clamp_conductance = 1e-3 from [0:inf);
     parameter real logic_width = 0.05 from (0:inf);
 
-    real thermal, width, mode_high, enabled, tail, gm, conductance, offset, drive_reference;
+    real thermal, width, mode_high, enabled, running, tail, gm, conductance, offset, drive_reference;
     real feedback, difference, drive, swing, amplifier_current, source_part, sink_part;
     real threshold, forward, reverse, pass_raw, pass_current, source_drain;
 
@@ -72,10 +73,15 @@ module ldo(vin, gnd, vref, en, mode, vout);
         I(start) <+ ddt(start_delay * V(start));
         enabled = min(max(V(start), 0), 1);
 
+        // the tail follows once the bias has charged the mirror's gates
+        I(mirror_start) <+ V(mirror_start) - enabled;
+        I(mirror_start) <+ ddt(mirror_delay * V(mirror_start));
+        running = min(max(V(mirror_start), 0), 1);
+
         // tail, gm and output conductance follow the mode
-        tail = enabled * (tail_low + mode_high * (tail_high - tail_low)) + 1e-15;
-        gm = enabled * (gm_low + mode_high * (gm_high - gm_low));
-        conductance = enabled * (1 / output_resistance_low
+        tail = running * (tail_low + mode_high * (tail_high - tail_low)) + 1e-15;
+        gm = running * (gm_low + mode_high * (gm_high - gm_low));
+        conductance = running * (1 / output_resistance_low
             + mode_high * (1 / output_resistance_high - 1 / output_resistance_low));
         offset = offset_low + mode_high * (offset_high - offset_low);
         drive_reference = offset_gate_drive_low
@@ -100,7 +106,7 @@ module ldo(vin, gnd, vref, en, mode, vout);
         sink_part = sink_part * 0.5 * (1 + tanh((V(gate, gnd) - gate_floor) / logic_width));
         I(vin, gate) <+ source_part;
         I(gate, gnd) <+ sink_part;
-        I(vin, gnd) <+ enabled * (supply_current_low
+        I(vin, gnd) <+ running * (supply_current_low
             + mode_high * (supply_current_high - supply_current_low));
 
         // enable clamp holds the gate at vin while the bias is off

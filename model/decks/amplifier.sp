@@ -33,8 +33,11 @@ meas tran en_rise when v(en)=0.9 rise=1
 meas tran bias_up when i(vbias)=bias_level rise=last
 let bias_start = bias_up - en_rise
 meas tran tail_settled find i(vtail) at=19u
+let tail_level = 0.9 * tail_settled
+meas tran tail_up when i(vtail)=tail_level rise=last
+let tail_start = tail_up - en_rise
 set tail_settled = "$&tail_settled"
-print bias_start
+print bias_start tail_start
 
 * dc values for the analyses that follow
 alter vsupply dc = $&supply_volts

@@ -26,6 +26,9 @@ high speed and 0.13 uA in low power, so one loop serves both modes.
            ldo_pass --------------------+--------------------+----+---> vout
 ```
 
+The datasheet, doc/datasheet.rst, gives the electrical table with its conditions, the curves and
+the fitted model's parameters.
+
 ## Pins
 
 | Pin | Direction | Domain | Description |
@@ -113,8 +116,13 @@ figures are the worst of 20 fixed-seed samples at each corner.
 | Lowest output, 0.5 mA load steps in low power (V) | lp_step | 1.15 min, own row | 0.942 | 0.989 | 0.930 |
 | Highest output, 0.5 mA load steps in low power (V) | lp_step | 1.25 max, own row | 1.412 | 1.372 | 1.436 |
 | Shutdown leakage at 85 C (uA), stretch | shutdown | 2 max | 2.93 | 0.30 | 8.03 |
+| Model's undershoot against the transistors' (%) | model | 20 max | -3.84 | -4.52 | -3.55 |
+| Model's undershoot, 0.5 to 2 mA in 1 us (mV) | model | 180 max, own row | 18.96 | 15.63 | 20.85 |
+| Model's settled output before the step (V) | model | 1.15 to 1.25, own row | 1.2055 | 1.2045 | 1.2079 |
 
-The 85 C PSRR row is run at ss_cold with the temperature at 85 C. The bias start-up after the slow
+The model rows are the fitted Verilog-A model's own figures from the model bench of the same run,
+through the same load step as the load_step bench. The 85 C PSRR row is run at ss_cold with the
+temperature at 85 C. The bias start-up after the slow
 ramp reads 0 because the bias reaches 90 % of its current 1.9 to 3.3 ms before the ramp reaches 98 %
 of the supply. High speed at no load, which nothing relies on, read 4.2 degrees of margin at tt and
 4.9 at ss_cold in the stability bench. Its reading at ff_hot, 98.9 degrees, was not examined and is
@@ -142,8 +150,23 @@ Not met: the shutdown leakage, a stretch row, at tt and ff_hot, where the pass d
 at 85 C exceeds 2 uA. The low-power load steps (lp_step), because a 0.5 mA load step with 1 us edges
 in low power moves the output by 0.2 to 0.26 V before the 0.13 uA tail can slew the gate. At the
 crossing of ff, 85 C and 1.95 V with res high, the highest settled output in low power at no load,
-because the pass device's leakage there exceeds the divider's current. The Verilog-A model, its
-planted fault and the datasheet are not built yet. All of these stand in signoff/pending.
+because the pass device's leakage there exceeds the divider's current. The regulation bench also
+reads its low-power windows before the output has settled, so its lowest settled output errs low
+by up to 2 mV. All of these stand in signoff/pending.
+
+## Model
+
+model/ldo.va is a continuous-time Verilog-A model of the whole regulator for OpenVAF, with the top
+level's ports. Its amplifier is a transconductance bounded by the tail current of each mode, with a
+mirror pole, an output resistance and Cc; its pass device follows an exponential-to-square-law fit of
+the gate drive with the threshold lowered by the drain; the divider, first-order start-up lags of
+the bias and the mirror and a smooth current clamp complete it. The bench model of signoff/ldo.toml (`python3 -m model.bench`)
+fits every parameter at the corner from block runs through the corner's netlist (model/decks:
+ldo_pass alone; ldo_bias, ldo_mode_mirror and ldo_error_amp in each mode; ldo_bias,
+ldo_current_limit and ldo_pass in limit), compiles the model with openvaf, and runs
+benches/load_step.sp with the transistors and with the model. The model's undershoot is within
+4.6 % of the transistors' at every corner. `make duty-record` runs the fitted model through long
+duty cycles and records them in runs/duty_record. The datasheet lists the fitted parameters.
 
 ## Sign-off
 
@@ -154,15 +177,18 @@ signoff/ldo_error_amp.toml and signoff/ldo_mode_mirror.toml (kind analog, one dr
 DRC, LVS and its block rows). Its last line is the verdict, and only SIGNOFF PASS is signed off.
 While signoff/pending has rows, the verdict of signoff/ldo.toml is at best SIGNOFF OPEN.
 
-Two faults are planted by the sign-off in a copy of the project. In signoff/ldo.toml the bias's
+Three faults are planted by the sign-off in a copy of the project. In signoff/ldo.toml the bias's
 start-up injector is gated from gnd (tests/faults/bias_injector_grounded.patch), which wake_time must
-catch. In signoff/ldo_error_amp.toml the mirror load's diode connection is left off the layout
+catch, and the divider's feedback and middle taps are swapped in ldo_pass
+(tests/faults/divider_tap_swapped.patch), which the model bench fits, so that the model's own settled
+output (row model_vout_high) must fail. In signoff/ldo_error_amp.toml the mirror load's diode connection is left off the layout
 (tests/faults/error_amp_diode_open.patch), which LVS must catch.
 
 ## Use
 
 The machine must have ngspice, xschem, Magic, netgen, KLayout and signoff on its path and the SKY130
-kit under PDK_ROOT. The Python packages numpy and pytest come from PyPI.
+kit under PDK_ROOT, and openvaf for the model. The Python packages numpy and pytest come from PyPI,
+and matplotlib too for the curves.
 
     make signoff    # netlists the leaf cells, draws the layouts and runs the three sign-offs
     make test       # the same build, then the tests
@@ -170,7 +196,10 @@ kit under PDK_ROOT. The Python packages numpy and pytest come from PyPI.
 `make sizing` reruns the sizing (about 13 minutes on eight cores) and writes its record to
 runs/sizing. `make crossings` runs every bench once at four crossings of the specification's ranges
 and writes runs/crossings. `make pictures` redraws the layout
-pictures under doc/ (it needs the klayout Python module, in PYTHON_EXE). `bash .ci/run` is what CI
+pictures under doc/ (it needs the klayout Python module, in PYTHON_EXE). `make curves` reruns the
+benches that the datasheet's curves come from and redraws them under doc/ (about 2 minutes).
+`make duty-record` fits the model at tt (DUTY_CORNER chooses another corner) and records its long
+duty cycles in runs/duty_record. `bash .ci/run` is what CI
 runs: the build, the tests, every configuration in signoff/, and the pending list.
 
 | Folder | Holds |
@@ -180,7 +209,8 @@ runs: the build, the tests, every configuration in signoff/, and the pending lis
 | layout | Magic Tcl scripts of the drawn cells |
 | benches | one ngspice deck a bench, and step_margin.py, the current limit's margin from its step response |
 | sizing | the optimizer: cost, adaptive genetic algorithm, ngspice runner, and the regulator's sizing problem |
+| model | the Verilog-A model, its block decks, the fit and the model bench, and the duty-cycle record |
 | signoff | configurations, locked limits and the pending list |
-| runs | recorded runs: the sizing, and the crossings with their configuration and script |
-| doc | design notes, design review, layout pictures and their script |
+| runs | recorded runs: the sizing, the crossings with their configuration and script, and the model's duty cycles |
+| doc | datasheet, design notes, design review, curves and layout pictures with their scripts |
 | tests | pytest tests, their cases, and the planted faults |

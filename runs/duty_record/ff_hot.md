@@ -4,7 +4,7 @@ Made by `signoff sim signoff/ldo.toml model --corner ff_hot` and then `python3 -
 
 | Set | Wake min (us) | Wake max (us) | Settled error max (mV) | Supply awake (uA) | Supply asleep (uA) | Supply whole cycle (uA) | Simulation (s) |
 |---|---|---|---|---|---|---|---|
-| high_speed | 1.4985 | 1.5067 | 7.861 | 1299.363 | 92.2945 | 333.678 | 29.3 |
-| low_power | 1.4597 | 1.4605 | 23.937 | 275.903 | 84.3544 | 122.717 | 29.5 |
+| high_speed | 1.6685 | 1.6747 | 7.861 | 1294.035 | 92.3431 | 332.651 | 31.4 |
+| low_power | 1.6285 | 1.6294 | 23.937 | 274.952 | 84.3609 | 122.532 | 30.4 |
 
 Failures: 0.

@@ -4,7 +4,7 @@ Made by `signoff sim signoff/ldo.toml model --corner ss_cold` and then `python3 
 
 | Set | Wake min (us) | Wake max (us) | Settled error max (mV) | Supply awake (uA) | Supply asleep (uA) | Supply whole cycle (uA) | Simulation (s) |
 |---|---|---|---|---|---|---|---|
-| high_speed | 3.0771 | 3.0836 | 4.468 | 1247.828 | 0.2821 | 249.789 | 29.8 |
-| low_power | 2.9929 | 2.9972 | 15.343 | 266.009 | 0.2337 | 53.387 | 30.6 |
+| high_speed | 3.3408 | 3.344 | 4.468 | 1239.004 | 0.3402 | 248.071 | 29.4 |
+| low_power | 3.2569 | 3.2589 | 15.343 | 263.702 | 0.2403 | 52.931 | 30.5 |
 
 Failures: 0.

@@ -4,7 +4,7 @@ Made by `signoff sim signoff/ldo.toml model --corner tt` and then `python3 -m mo
 
 | Set | Wake min (us) | Wake max (us) | Settled error max (mV) | Supply awake (uA) | Supply asleep (uA) | Supply whole cycle (uA) | Simulation (s) |
 |---|---|---|---|---|---|---|---|
-| high_speed | 2.1971 | 2.2033 | 5.484 | 1275.393 | 0.5376 | 255.507 | 28.9 |
-| low_power | 2.1123 | 2.1171 | 21.102 | 271.145 | 0.4755 | 54.608 | 28.8 |
+| high_speed | 2.4072 | 2.4114 | 5.484 | 1268.197 | 0.59 | 254.11 | 31.1 |
+| low_power | 2.3266 | 2.3298 | 21.102 | 269.35 | 0.4821 | 54.254 | 33.5 |
 
 Failures: 0.
