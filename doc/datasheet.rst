@@ -86,24 +86,24 @@ Parameter                                  Conditions                  Min     T
 Settled output (V)                         0 to 2 mA, both modes,      1.1980  1.1986  1.2172  1.15 to 1.25    regulation
                                            vin 1.6 and 1.95 V
 Settled output, mismatch (V)               as above, 20 samples        1.1956          1.2188  1.15 to 1.25    regulation
-Settled error through a duty cycle (mV)    wake, loads, mode change,           7.89    7.89    50 max          duty_cycle
+Settled error through a duty cycle (mV)    wake, loads, mode change,   7.24    7.89    7.89    50 max          duty_cycle
                                            sleep, wake
-Phase margin, high speed (deg)             0.5 to 2 mA                 47.9    49.5            45 min          stability
-Phase margin, low power (deg)              0 to 0.5 mA                 67.9    68.8            45 min          stability
-Phase margin of the inrush limiter (deg)   held in limit by 150 ohm    81.6    89.7            45 min          current_limit
+Phase margin, high speed (deg)             0.5 to 2 mA                 47.9    49.5    53.2    45 min          stability
+Phase margin, low power (deg)              0 to 0.5 mA                 67.9    68.8    81.9    45 min          stability
+Phase margin of the inrush limiter (deg)   held in limit by 150 ohm    81.6    89.7    98.1    45 min          current_limit
 Limiter trip, mismatch (mA)                20 samples                  3.17            4.34    3 to 5 (own)    current_limit
-Undershoot, high speed (mV)                0.5 to 2 mA in 1 us                 19.7    21.6    180 max         load_step
-Wake-up to 2 % (us)                        high speed, 600 ohm                 2.57    3.51    5 max           wake
-Inrush during wake-up (mA)                 high speed, 600 ohm                 2.71    2.77    6 max           wake
-PSRR at 10 kHz (dB)                        high speed, 2 mA            39.0    41.8            34 min          psrr
+Undershoot, high speed (mV)                0.5 to 2 mA in 1 us         16.4    19.7    21.6    180 max         load_step
+Wake-up to 2 % (us)                        high speed, 600 ohm         1.71    2.57    3.51    5 max           wake
+Inrush during wake-up (mA)                 high speed, 600 ohm         2.64    2.71    2.77    6 max           wake
+PSRR at 10 kHz (dB)                        high speed, 2 mA            39.0    41.8    42.2    34 min          psrr
 PSRR at 10 kHz, 85 C (dB)                  ss, 1.6 V, res and cap      39.4                    34 min (own)    psrr
                                            high, 2 mA
 Quiescent current, low power (uA)          no load, tt                         14.4            30 max          quiescent
 Ground current, high speed (uA)            0.5 mA, tt                          44.8            150 max         quiescent
 Divider current (uA)                       vout 1.2 V                  6.85    7.52    8.47    5 to 10         divider
-Bias start-up (us)                         from en and a 1 us ramp             0.06    0.25    2 max           bias_start
-Bias start-up after a 10 ms ramp (us)      en tied to vin                      0       0       2 max (own)     bias_ramp
-Output peak on a 1 us supply ramp (V)      en tied to vin, no load             1.286   1.294   1.35 max (own)  bias_start
+Bias start-up (us)                         from en and a 1 us ramp     0.03    0.06    0.25    2 max           bias_start
+Bias start-up after a 10 ms ramp (us)      en tied to vin              0       0       0       2 max (own)     bias_ramp
+Output peak on a 1 us supply ramp (V)      en tied to vin, no load     1.277   1.286   1.294   1.35 max (own)  bias_start
 Output through mode handovers (V)          mode changed at 0.5 mA      1.186   1.186   1.227   1.15 to 1.25    handover
                                                                                                (own)
 Output through low-power load steps (V)    0.5 mA steps, 1 us edges    0.930   0.942   1.436   1.15 to 1.25    lp_step
