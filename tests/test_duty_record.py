@@ -1,7 +1,10 @@
+import functools
 import json
 import math
 import shutil
 import struct
+import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +21,20 @@ WAKE = TAU * math.log(50)
 CASE_TIMING = {"period": 40e-6, "on_time": 20e-6, "first_wake": 5e-6, "load_lead": 2e-6, "mode_lead": 1e-6}
 CASE_SETTINGS = dict(duty.SETS["high_speed"], load_step=12e-6, mode_fall=20e-6)
 CASE_FILES = {"header": "header.spice", "card": "ldo_model.spice", "osdi": "ldo.osdi"}
+
+
+@functools.lru_cache(maxsize=None)
+def good_raw():
+    """good.sp's binary output, simulated once per test run, since waveforms are not committed."""
+    folder = Path(tempfile.mkdtemp(prefix="duty_record_case_"))
+    shutil.copy(CASES / "good.sp", folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    subprocess.run(["ngspice", "-b", "good.sp"], cwd=folder, stdout=subprocess.DEVNULL,
+                   stderr=subprocess.STDOUT, check=True)
+    path = folder / "duty.raw"
+    if not path.is_file():
+        raise RuntimeError("ngspice wrote no duty.raw for good.sp")
+    return path
 
 
 def settling(time, start, final, tau=TAU):
@@ -130,7 +147,7 @@ def test_failures_list_every_slow_wake_missing_wake_and_large_error():
 
 
 def test_raw_file_of_ngspice_is_read():
-    time, en, vout, current = duty.read_raw(CASES / "good.raw", reported_points=880)
+    time, en, vout, current = duty.read_raw(good_raw(), reported_points=880)
     assert len(time) == len(en) == len(vout) == len(current) == 880
     assert np.max(vout) == pytest.approx(1.21, abs=1e-3)
     assert np.all(np.diff(time) > 0)
@@ -153,19 +170,19 @@ def written(tmp_path, data):
     ],
 )
 def test_garbled_raw_header_raises(tmp_path, old, new, message):
-    good = (CASES / "good.raw").read_bytes()
+    good = (good_raw()).read_bytes()
     with pytest.raises(duty.MeasureError, match=message):
         duty.read_raw(written(tmp_path, good.replace(old, new)))
 
 
 def test_cut_raw_file_raises(tmp_path):
-    good = (CASES / "good.raw").read_bytes()
+    good = (good_raw()).read_bytes()
     with pytest.raises(duty.MeasureError, match="bytes"):
         duty.read_raw(written(tmp_path, good[:-100]))
 
 
 def test_raw_file_with_nan_raises(tmp_path):
-    data = bytearray((CASES / "good.raw").read_bytes())
+    data = bytearray((good_raw()).read_bytes())
     output = data.index(b"Binary:\n") + len(b"Binary:\n") + (400 * 4 + 2) * 8
     data[output:output + 8] = struct.pack("<d", float("nan"))
     with pytest.raises(duty.MeasureError, match="not finite"):
@@ -176,7 +193,7 @@ def test_missing_raw_file_and_wrong_point_count_raise(tmp_path):
     with pytest.raises(duty.MeasureError, match="missing"):
         duty.read_raw(tmp_path / "duty.raw")
     with pytest.raises(duty.MeasureError, match="reported"):
-        duty.read_raw(CASES / "good.raw", reported_points=881)
+        duty.read_raw(good_raw(), reported_points=881)
 
 
 def fake_ngspice(log, raw=True):
@@ -185,7 +202,7 @@ def fake_ngspice(log, raw=True):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.sp").write_text(text)
         if raw:
-            shutil.copy(CASES / "good.raw", folder / duty.RAW_FILE)
+            shutil.copy(good_raw(), folder / duty.RAW_FILE)
         return 0, (CASES / log).read_text()
     return run
 
