@@ -222,7 +222,8 @@ supply_current_high, _low       bias, mirror and amplifier from vin          29.
 ==============================  ===========================================  ============  ============  ============
 
 The parameters above come from the run ``signoff run signoff/ldo.toml`` (each corner's
-model_parameters.json in the bench's folder). The fitted pass current is within 2.5, 2.7 and 2.4 %
+model_parameters.json in the bench's folder), and mirror_delay from the model bench runs that
+``make duty-record`` made at each corner, which fitted the same values for the others. The fitted pass current is within 2.5, 2.7 and 2.4 %
 of the transistor's from 0.1 to 4 mA at tt, ss_cold and ff_hot. The model leaves out the wire loads
 of the top level, the limiter's sense current and the clamp's own current, and its pass current is
 not fitted below 50 uA, so it does not model shutdown leakage. Five parameters are set, not fitted:
