@@ -198,12 +198,21 @@ def compile_model(folder):
     return target
 
 
-def load_step_decks(corner, model_spice, osdi, deck=None):
+def loading_model(text, osdi):
+    """A deck's text with the compiled model loaded first in its one .control block."""
+    lines = text.splitlines()
+    controls = [number for number, line in enumerate(lines) if line.strip() == ".control"]
+    if len(controls) != 1:
+        raise BenchError(f"a deck has {len(controls)} .control lines, not one")
+    lines.insert(controls[0] + 1, f"pre_osdi {osdi}")
+    return "\n".join(lines) + "\n"
+
+
+def load_step_decks(corner, model_spice, osdi):
     """The load step bench with the transistors, and the same deck with the model in their place."""
-    deck = Path(deck or LOAD_STEP)
-    text = deck.read_text()
+    text = LOAD_STEP.read_text()
     if text.count(TOP_LEVEL_INCLUDE + "\n") != 1 or text.count(".endc") != 1:
-        raise BenchError(f"{deck.name} no longer has one '{TOP_LEVEL_INCLUDE}' and one .endc")
+        raise BenchError(f"{LOAD_STEP.name} no longer has one '{TOP_LEVEL_INCLUDE}' and one .endc")
     title, body = text.split("\n", 1)
     body = body.replace(".endc", "echo end_of_figures = 1\n.endc")
     transistors = "\n".join([
@@ -212,11 +221,11 @@ def load_step_decks(corner, model_spice, osdi, deck=None):
         f".include {corner['netlist']}",
         body.replace(TOP_LEVEL_INCLUDE, f".include {ROOT / 'spice' / 'ldo.spice'}"),
     ])
-    model = "\n".join([
+    model = loading_model("\n".join([
         title,
         f".include {corner['header']}",
-        body.replace(TOP_LEVEL_INCLUDE, f".include {model_spice}").replace(".control\n", f".control\npre_osdi {osdi}\n", 1),
-    ])
+        body.replace(TOP_LEVEL_INCLUDE, f".include {model_spice}"),
+    ]), osdi)
     return transistors, model
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import bench
 from sizing import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -280,18 +281,9 @@ def model_files(corner):
 
 
 def deck_text(files, settings, cycles, timing=TIMING):
-    lines = DECK.read_text().splitlines()
-    if sum(line.strip() == ".control" for line in lines) != 1:
-        raise MeasureError(f"{DECK.name} does not have one .control line")
     parameters = dict(timing, **settings, cycles=cycles, record_step=RECORD_STEP)
-    head = [lines[0], f".include {files['header']}", f".include {files['card']}"]
-    head += [f".param {name}={value:.9g}" for name, value in parameters.items()]
-    body = []
-    for line in lines[1:]:
-        body.append(line)
-        if line.strip() == ".control":
-            body.append(f"pre_osdi {files['osdi']}")
-    return "\n".join(head + body) + "\n"
+    text = bench.prepared(DECK, [files["header"], files["card"]], parameters)
+    return bench.loading_model(text, files["osdi"])
 
 
 def run_set(files, name, settings, folder, cycles=CYCLES, timing=TIMING):
@@ -428,7 +420,7 @@ def main(arguments=None):
     started = clock.monotonic()
     try:
         record = record_corner(options.corner)
-    except (MeasureError, ngspice.OutputError, OSError, ValueError) as error:
+    except (MeasureError, bench.BenchError, ngspice.OutputError, OSError, ValueError) as error:
         print(f"duty record failed: {error}", file=sys.stderr)
         return 1
     print(f"duty record {options.corner}: {record['failure_count']} failures in {clock.monotonic() - started:.0f} s")
