@@ -50,7 +50,7 @@ module ldo(vin, gnd, vref, en, mode, vout);
     parameter real logic_width = 0.05 from (0:inf);
 
     real thermal, width, mode_high, enabled, running, tail, gm, conductance, offset, drive_reference;
-    real feedback, difference, drive, swing, amplifier_current, source_part, sink_part;
+    real feedback, difference, drive, amplifier_current, source_part, sink_part;
     real threshold, forward, reverse, pass_raw, pass_current, source_drain;
 
     analog function real softplus;
