@@ -284,3 +284,11 @@ has the whole supply across it, and the supply current asleep is 92 uA at ff_hot
 about 90 uA with the transistors in a scratch run of the shutdown bench with a 0.5 mA load that
 fades below 50 mV. The stretch row's figure is therefore the lighter case. The pass device's length
 sets both, so the cure is the one for the stretch row.
+
+Model decks without the project's init file
+-------------------------------------------
+
+The first pass deck of the model bench ran in a folder with only `set num_threads=1` in its
+.spiceinit, and ngspice stopped on the pass device with "could not find a valid modelname", since
+the kit's binned pfet models need ngspice's HSPICE compatibility. The bench now runs every deck
+through sizing/ngspice.py, whose init file also sets ngbehavior=hsa and ng_nomodcheck.

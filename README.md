@@ -165,7 +165,7 @@ fits every parameter at the corner from block runs through the corner's netlist 
 ldo_pass alone; ldo_bias, ldo_mode_mirror and ldo_error_amp in each mode; ldo_bias,
 ldo_current_limit and ldo_pass in limit), compiles the model with openvaf, and runs
 benches/load_step.sp with the transistors and with the model. The model's undershoot is within
-4.6 % of the transistors' at every corner. `make duty-record` runs the fitted model through long
+4.6 % of the transistors' at every corner in the run `signoff run signoff/ldo.toml` (Results). `make duty-record` runs the fitted model through long
 duty cycles and records them in runs/duty_record. The datasheet lists the fitted parameters.
 
 ## Sign-off
