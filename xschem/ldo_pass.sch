@@ -15,9 +15,9 @@ C {ipin.sym} -200 -140 0 0 {name=p3 lab=gate}
 C {iopin.sym} -200 -110 0 0 {name=p4 lab=vout}
 C {opin.sym} -200 -80 0 0 {name=p5 lab=fb}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=2200
-L=0.15
-nf=220
+W=3000
+L=0.18
+nf=400
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
