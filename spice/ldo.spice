@@ -9,7 +9,7 @@ xregulator vin gnd vref en mode vout fb fb gate ldo_regulator
 .subckt ldo_regulator vin gnd vref en mode vout divider amplifier_input gate
 
 * bias and enable
-xbias vin gnd en enb iamp ilim iboost hold ldo_bias
+xbias vin gnd en enb iamp ilim iboost icopy hold ldo_bias
 xclamp vin gnd en enb hold gate ldo_enable_clamp
 
 * regulation loop

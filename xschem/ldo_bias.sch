@@ -19,7 +19,7 @@ T {sum and outputs} 1460 -300 0 0 0.3 0.3 {}
 T {M11: sum device, W L 4 um2, small gate load on g for a fast start} 1460 -270 0 0 0.2 0.2 {}
 T {M12: diode level shift, s sits a Vgs above g for the headroom of M8 at 1.6 V} 1460 -250 0 0 0.2 0.2 {}
 T {M13: 0.44 of M1, the PTAT part of the sum, ratio set for flatness} 1460 -230 0 0 0.2 0.2 {}
-T {M14, M15, M30: 1:1 with M11, 1 uA each into iamp, ilim and iboost} 1460 -210 0 0 0.2 0.2 {}
+T {M14, M15, M30, M31: 1:1 with M11, 1 uA each into iamp, ilim, iboost and icopy} 1460 -210 0 0 0.2 0.2 {}
 T {shutdown} -40 560 0 0 0.3 0.3 {}
 T {M16, M17: en low, PMOS gates to vin} -40 590 0 0 0.2 0.2 {}
 T {M18, M19: en low, core and follower gates to gnd} -40 610 0 0 0.2 0.2 {}
@@ -41,6 +41,7 @@ C {ipin.sym} -300 -110 0 0 {name=p4 lab=enb}
 C {opin.sym} -300 -80 0 0 {name=p5 lab=iamp}
 C {opin.sym} -300 -50 0 0 {name=p6 lab=ilim}
 C {opin.sym} -300 -35 0 0 {name=p8 lab=iboost}
+C {opin.sym} -300 -28 0 0 {name=p9 lab=icopy}
 C {opin.sym} -300 -20 0 0 {name=p7 lab=hold}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1
 W=8
@@ -360,6 +361,24 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l301 lab=vin}
 C {lab_pin.sym} 2120 0 0 1 {name=l302 lab=vin}
 C {lab_pin.sym} 2080 0 0 0 {name=l303 lab=g}
 C {lab_pin.sym} 2120 30 0 1 {name=l304 lab=iboost}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=M31
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 -30 0 1 {name=l321 lab=vin}
+C {lab_pin.sym} 2320 0 0 1 {name=l322 lab=vin}
+C {lab_pin.sym} 2280 0 0 0 {name=l323 lab=g}
+C {lab_pin.sym} 2320 30 0 1 {name=l324 lab=icopy}
 C {sky130_fd_pr/pfet_01v8.sym} 0 760 0 0 {name=M16
 W=0.42
 L=0.15
@@ -666,6 +685,8 @@ C {parax_cap.sym} 960 1210 0 0 {name=C18 gnd=gnd value=5f m=1}
 C {lab_pin.sym} 960 1200 0 0 {name=l154 lab=ilim}
 C {parax_cap.sym} 1440 1210 0 0 {name=C26 gnd=gnd value=5f m=1}
 C {lab_pin.sym} 1440 1200 0 0 {name=l310 lab=iboost}
+C {parax_cap.sym} 1500 1210 0 0 {name=C27 gnd=gnd value=5f m=1}
+C {lab_pin.sym} 1500 1200 0 0 {name=l330 lab=icopy}
 C {parax_cap.sym} 1020 1210 0 0 {name=C19 gnd=gnd value=3f m=1}
 C {lab_pin.sym} 1020 1200 0 0 {name=l155 lab=en}
 C {parax_cap.sym} 1080 1210 0 0 {name=C20 gnd=gnd value=3f m=1}

@@ -13,7 +13,7 @@ vlimit ilim 0 0.6
 chold hold 0 10f
 
 * bias current and tail current each through the bench's own source
-xbias vin 0 en enb bias_output ilim iboost hold ldo_bias
+xbias vin 0 en enb bias_output ilim iboost icopy hold ldo_bias
 vbias bias_output iamp 0
 xmirror 0 iamp mirror_tail mode ldo_mode_mirror
 vtail tail mirror_tail 0

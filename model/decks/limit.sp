@@ -11,7 +11,7 @@ rload vout 0 150
 vmirror iamp 0 0.6
 chold hold 0 10f
 isink gate 0 {tail_sink}
-xbias vin 0 en enb iamp ilim iboost hold ldo_bias
+xbias vin 0 en enb iamp ilim iboost icopy hold ldo_bias
 xlimit vin 0 gate ilim vout ldo_current_limit
 xpass vin 0 gate vout fb ldo_pass
 
