@@ -1,15 +1,15 @@
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS = ldo_bias ldo_enable_clamp ldo_mode_mirror ldo_error_amp ldo_pass ldo_current_limit
+CELLS = ldo_bias ldo_enable_clamp ldo_mode_mirror ldo_tail_copy ldo_error_amp ldo_pass ldo_gate_boost ldo_current_limit
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN = ldo_error_amp ldo_mode_mirror
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 
-# sizing counts: one evaluation of six corners took 4.7 s on one core, so 48 x 60 ends within 45 minutes on eight
+# sizing counts: one evaluation of five corners took 17.3 s on one core, so 48 x 20 ends within 45 minutes on eight
 SIZING_SEED = 2026
 SIZING_POPULATION = 48
-SIZING_GENERATIONS = 60
+SIZING_GENERATIONS = 20
 SIZING_WORKERS = 8
 
 .PHONY: all setup netlists layouts test signoff sizing sizing-timing crossings pictures clean curves duty-record

@@ -19,7 +19,7 @@ vheld held 0 dc 0
 bload vout 0 i = (1 - v(held)) * 1m * v(load_setting) * tanh(v(vout) / 0.02) + v(held) * v(vout) / 150
 
 * 1 uA into the pass gate at 40 us, 4 % of the tail current, only in the held run
-xdut vin 0 vref en mode vout fb fb gate ldo_regulator
+xdut vin 0 vref en mode vout fb fb gate tail tail ldo_regulator
 vstep step_shape 0 pwl(0 0 40u 0 40.0002u 1)
 bstep 0 gate i = 1u * v(held) * v(step_shape)
 

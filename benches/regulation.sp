@@ -21,7 +21,7 @@ xdut vin 0 vref en mode vout ldo
 
 .control
 save v(vout)
-tran 20n 250u
+tran 20n 350u
 
 * mode falls at 62 us with 0.5 mA still drawn, and the load leaves at 101 us
 meas tran high_half_min min v(vout) from=25u to=30u
@@ -30,12 +30,31 @@ meas tran high_full_min min v(vout) from=45u to=50u
 meas tran high_full_max max v(vout) from=45u to=50u
 meas tran low_half_min min v(vout) from=90u to=100u
 meas tran low_half_max max v(vout) from=90u to=100u
-meas tran low_none_min min v(vout) from=230u to=250u
-meas tran low_none_max max v(vout) from=230u to=250u
+meas tran low_none_min min v(vout) from=300u to=350u
+meas tran low_none_max max v(vout) from=300u to=350u
+
+* each window's two halves must agree within 0.2 mV, so that no reading is taken while the output moves
+meas tran high_half_early avg v(vout) from=25u to=27.5u
+meas tran high_half_late avg v(vout) from=27.5u to=30u
+meas tran high_full_early avg v(vout) from=45u to=47.5u
+meas tran high_full_late avg v(vout) from=47.5u to=50u
+meas tran low_half_early avg v(vout) from=90u to=95u
+meas tran low_half_late avg v(vout) from=95u to=100u
+meas tran low_none_early avg v(vout) from=300u to=325u
+meas tran low_none_late avg v(vout) from=325u to=350u
+compose earlies values $&high_half_early $&high_full_early $&low_half_early $&low_none_early
+compose lates values $&high_half_late $&high_full_late $&low_half_late $&low_none_late
+let drift_mv = 1000 * maximum(abs(earlies - lates))
+print drift_mv
+
 compose lows values $&high_half_min $&high_full_min $&low_half_min $&low_none_min
 compose highs values $&high_half_max $&high_full_max $&low_half_max $&low_none_max
-let vout_min_v = minimum(lows)
-let vout_max_v = maximum(highs)
-print vout_min_v vout_max_v
+if drift_mv < 0.2
+  let vout_min_v = minimum(lows)
+  let vout_max_v = maximum(highs)
+  print vout_min_v vout_max_v
+else
+  echo the output still moves in a window, so no settled output is printed
+end
 .endc
 .end

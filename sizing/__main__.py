@@ -9,7 +9,7 @@ from .evaluate import Evaluator
 
 
 def main():
-    parser = argparse.ArgumentParser(prog="python3 -m sizing", description="size the error amplifier and mode mirror")
+    parser = argparse.ArgumentParser(prog="python3 -m sizing", description="size the amplifier, tail, pass device and compensation")
     parser.add_argument("--seed", type=int, default=2026)
     parser.add_argument("--population", type=int, default=32)
     parser.add_argument("--generations", type=int, default=20)
@@ -46,7 +46,7 @@ def main():
         history = genetic.run(ldo.GENES, evaluate, arguments.population, arguments.generations, arguments.seed,
                               initial=[ldo.HAND_SIZES])
         elapsed = time.monotonic() - start
-        paths = record.write(arguments.record, history, evaluator, elapsed, title="Sizing of the error amplifier and mode mirror")
+        paths = record.write(arguments.record, history, evaluator, elapsed, title="Joint sizing of the amplifier, tail, pass device and compensation")
     print(f"best fitness {history.best_fitness:.4g}, record in {paths[0]} and {paths[1]}")
 
 

@@ -14,11 +14,13 @@ XM1 mirror fb tail gnd sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2 ad='int((nf+1)/
 
 def figures(changes=None):
     base = {
-        "vout_high_speed": 1.2, "vout_low_power": 1.2, "pm_hs_light": 60, "pm_hs_full": 70, "pm_lp_none": 80,
-        "pm_lp_half": 85, "fu_hs_mhz": 0.8, "psrr_db": 40, "tail_ua": 25, "tail_volts": 0.35,
+        "vout_high_speed": 1.2, "vout_low_power": 1.2, "pm_hs_light": 60, "pm_hs_half": 65, "pm_hs_full": 70,
+        "pm_lp_none": 80, "pm_lp_half": 85, "fu_hs_mhz": 0.8, "psrr_db": 40, "tail_ua": 25, "tail_volts": 0.35,
         "pair_headroom": 0.2, "pair_area_um2": 20, "load_area_um2": 40,
     }
     table = {corner: dict(base) for corner in ldo.LdoProblem().corners}
+    table[ldo.WAKE_CORNER].update(wake_us=3.5, inrush_ma=3.0)
+    table[ldo.LEAKAGE_CORNER].update(leak_ua=0.3)
     for (corner, name), value in (changes or {}).items():
         table[corner][name] = value
     return table
@@ -58,7 +60,7 @@ def test_model_lines_refuse_an_unknown_process():
 @pytest.mark.parametrize("first, second", [(50.0, 40.0), (40.0, 50.0)])
 def test_score_takes_the_worst_margin_in_either_order(first, second):
     problem = ldo.LdoProblem()
-    perf, _ = terms(problem, figures({("tt", "pm_hs_light"): first, ("ff_hot", "pm_hs_full"): second}))
+    perf, _ = terms(problem, figures({("tt", "pm_hs_half"): first, ("ff_hot", "pm_hs_full"): second}))
     assert perf["pm_high_speed"] == 40.0
 
 
@@ -77,22 +79,96 @@ def test_headroom_constraint_sign():
     assert math.isclose(missed["pair_headroom"], 0.5)
 
 
-MIRROR = "\n".join(
-    [".subckt ldo_mode_mirror gnd iref tail mode",
-     "XM1 iref iref gnd gnd sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 mult=1 m=1",
-     "XM3 tail iref leg gnd sky130_fd_pr__nfet_01v8 L=1 W=216 nf=27 mult=1 m=1",
-     "XM4 leg mode gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 mult=1 m=1"]
-    + [f"{device} a{index} iref b{index} gnd sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 mult=1 m=1"
-       for index, device in enumerate(ldo.LOW_POWER_STACK)]
-    + [".ends"])
+def test_light_load_margin_is_scored_apart_from_full_load():
+    problem = ldo.LdoProblem()
+    perf, _ = terms(problem, figures({("ss_hot", "pm_hs_light"): 41.0}))
+    assert perf["pm_hs_light"] == 41.0
+    assert perf["pm_high_speed"] == 65.0
 
 
-def test_mirror_sizes_count_units_of_the_diode():
-    genes = {**ldo.HAND_SIZES, "high_speed_units": 19, "mirror_length": 1.5}
-    amplifier = "\n".join(f"XM{index} a b c d sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2" for index in range(1, 5))
-    mirror = ldo.sized_cells(genes, {"ldo_error_amp": amplifier, "ldo_mode_mirror": MIRROR})["ldo_mode_mirror"]
-    assert "XM3 tail iref leg gnd sky130_fd_pr__nfet_01v8 L=1.5 W=152 nf=19 " in mirror
-    assert "XM1 iref iref gnd gnd sky130_fd_pr__nfet_01v8 L=1.5 W=8 nf=1 " in mirror
-    for device in ldo.LOW_POWER_STACK:
-        assert f"{device} " in mirror and f"L=1.5 W=8 nf=1" in mirror.split(f"{device} ")[1].split("\n")[0]
-    assert "XM4 leg mode gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2" in mirror
+def test_leakage_constraint_sign_and_scale():
+    problem = ldo.LdoProblem()
+    _, met = terms(problem, figures({(ldo.LEAKAGE_CORNER, "leak_ua"): 0.25}))
+    _, missed = terms(problem, figures({(ldo.LEAKAGE_CORNER, "leak_ua"): 1.0}))
+    assert math.isclose(met["leakage"], -0.5)
+    assert math.isclose(missed["leakage"], 1.0)
+
+
+def test_wake_is_a_figure_where_smaller_is_better():
+    problem = ldo.LdoProblem()
+    objectives, _ = problem.score(figures({(ldo.WAKE_CORNER, "wake_us"): 4.5}))
+    wake = next(term for term in objectives if term[0] == "wake")
+    assert wake[1:4] == (4.5, 4.0, "max")
+
+
+def test_only_the_wake_and_leakage_corners_expect_their_figures():
+    problem = ldo.LdoProblem()
+    assert "wake_us" in problem.expected(ldo.WAKE_CORNER)
+    assert "wake_us" not in problem.expected("tt")
+    assert "leak_ua" in problem.expected(ldo.LEAKAGE_CORNER)
+    assert "leak_ua" not in problem.expected(ldo.WAKE_CORNER)
+
+
+def line(device, nodes, model, width, length, fingers):
+    return f"{device} {nodes} sky130_fd_pr__{model} L={length:g} W={width:g} nf={fingers} mult=1 m=1"
+
+
+CELLS = {
+    "ldo_error_amp": "\n".join([".subckt ldo_error_amp vin gnd vref fb tail gate vout",
+                                *(line(f"XM{index}", "a b c d", "nfet_01v8_lvt", 20, 1, 2) for index in range(1, 5)),
+                                "XC1 gate vout sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=12 m=12", ".ends"]),
+    "ldo_mode_mirror": "\n".join([".subckt ldo_mode_mirror gnd iref tail mode",
+                                  line("XM1", "iref iref gnd gnd", "nfet_01v8", 8, 1, 1),
+                                  line("XM3", "tail iref leg gnd", "nfet_01v8", 24, 1, 3), ".ends"]),
+    "ldo_pass": "\n".join([".subckt ldo_pass vin gnd gate vout fb",
+                           line("XM1", "vout gate vin vin", "pfet_01v8", 3000, 0.18, 400), ".ends"]),
+    "ldo_tail_copy": "\n".join([".subckt ldo_tail_copy vin gnd icopy gate vout tail level",
+                                line("XM1", "sense_drain gate vin vin", "pfet_01v8", 30, 0.18, 4), ".ends"]),
+    "ldo_current_limit": "\n".join([".subckt ldo_current_limit vin gnd gate ilim vout",
+                                    line("XM1", "drain gate vin vin", "pfet_01v8", 27.3, 0.18, 2), ".ends"]),
+}
+
+
+def sized(**changes):
+    return ldo.sized_cells({**ldo.HAND_SIZES, **changes}, CELLS)
+
+
+def test_floor_counts_units_of_the_diode():
+    mirror = sized(floor_units=4)["ldo_mode_mirror"]
+    assert "XM3 tail iref leg gnd sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 " in mirror
+    assert "XM1 iref iref gnd gnd sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 " in mirror
+
+
+def test_pass_device_has_four_fingers_a_step_of_the_copy_ratio():
+    cells = sized(copy_ratio=80, pass_width=3200, pass_length=0.25)
+    assert "XM1 vout gate vin vin sky130_fd_pr__pfet_01v8 L=0.25 W=3200 nf=320 " in cells["ldo_pass"]
+    assert "XM1 sense_drain gate vin vin sky130_fd_pr__pfet_01v8 L=0.25 W=40 nf=4 " in cells["ldo_tail_copy"]
+
+
+def test_limiter_sense_keeps_its_ratio_to_the_pass_device():
+    limiter = sized(pass_width=6000, pass_length=0.3)["ldo_current_limit"]
+    assert "XM1 drain gate vin vin sky130_fd_pr__pfet_01v8 L=0.3 W=54.6 nf=2 " in limiter
+
+
+def test_miller_capacitor_takes_the_unit_count():
+    amplifier = sized(cc_units=17)["ldo_error_amp"]
+    assert "XC1 gate vout sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=17 m=17" in amplifier
+
+
+def test_feedforward_capacitor_only_when_chosen():
+    assert "XCff" not in sized(cff_units=0)["ldo_pass"]
+    chosen = sized(cff_units=5)["ldo_pass"]
+    assert "XCff vout fb sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=5 m=5\n.ends" in chosen
+    assert chosen.count("XCff") == 1
+
+
+def test_capacitor_with_no_units_is_dropped():
+    text = ldo.set_capacitor_units(CELLS["ldo_error_amp"], "XC1", 0)
+    assert "XC1" not in text and text.endswith(".ends")
+
+
+def test_device_size_refuses_a_missing_device_or_field():
+    with pytest.raises(ValueError, match="no device XM7"):
+        ldo.device_size(CELLS["ldo_pass"], "XM7")
+    with pytest.raises(ValueError, match="has no nf="):
+        ldo.device_size("XM1 a b c d model L=1 W=2", "XM1")
