@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {M1, reference diode: one unit, 8 um by 1 um, from the bias's 1 uA} 60 -10 0 0 0.2 0.2 {}
-T {M3, high-speed leg: 27 units, 216 um against the sizing run's 215 um (0.5 % more), L 1 from that run (runs/sizing, seed 2026)} 60 110 0 0 0.2 0.2 {}
+T {M3, high-speed leg: 3 units, the floor of 2 to 4 uA from 1 uA, until a sizing run chooses 2 to 4} 60 110 0 0 0.2 0.2 {}
 T {M4, mode switch: W 10 so its Vds stays under 5 mV} 60 230 0 0 0.2 0.2 {}
 T {M2, M5 to M11, low-power leg: eight units in series, one eighth of the diode, 64 um2 for matching} 60 350 0 0 0.2 0.2 {}
+T {M12, the diode's grounded dummy beside its drain: source and drain on iref, so it draws no current} 60 1010 0 0 0.2 0.2 {}
 C {iopin.sym} -260 -200 0 0 {name=p1 lab=gnd}
 C {ipin.sym} -260 -170 0 0 {name=p2 lab=iref}
 C {iopin.sym} -260 -140 0 0 {name=p3 lab=tail}
@@ -49,9 +50,9 @@ C {lab_pin.sym} -20 360 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 20 360 0 1 {name=l7 lab=gnd}
 C {lab_pin.sym} 20 390 0 1 {name=l8 lab=low1}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M3
-W=216
+W=24
 L=1
-nf=27
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -210,3 +211,21 @@ C {lab_pin.sym} 20 890 0 1 {name=l41 lab=low7}
 C {lab_pin.sym} -20 920 0 0 {name=l42 lab=iref}
 C {lab_pin.sym} 20 920 0 1 {name=l43 lab=gnd}
 C {lab_pin.sym} 20 950 0 1 {name=l44 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1020 0 0 {name=M12
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 990 0 1 {name=l45 lab=iref}
+C {lab_pin.sym} -20 1020 0 0 {name=l46 lab=gnd}
+C {lab_pin.sym} 20 1020 0 1 {name=l47 lab=gnd}
+C {lab_pin.sym} 20 1050 0 1 {name=l48 lab=iref}
