@@ -6,13 +6,13 @@ rsupply supply vin 0.2
 vreference reference 0 0.9
 rreference reference vref 10k
 ireference vin iref pwl(0 0 1u 1u)
-icopy vin copy_in pwl(0 0 1u 20u)
+icopy vin copy_in pwl(0 0 1u 17u)
 
-* tail at 2 mA: the floor from the mode mirror's high-speed devices, a diode of one 8 um unit and three units,
-* and the copy of the pass current at 1/100 from a 1:1 NMOS mirror like the tail copy's
+* tail at 2 mA: the floor from the mode mirror's high-speed devices, a diode of one 8 um unit and one unit,
+* and the copy of the pass current at 1/118 from a 1:1 NMOS mirror like the tail copy's
 xdiode iref iref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xfloor tail iref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xfloor tail iref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 xcopy_diode copy_in copy_in 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
@@ -20,7 +20,7 @@ xcopy tail copy_in 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad='int((nf+1)/2) * 
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 * pass device, 1 nF of mim decoupling, and 2 mA that fades out below 50 mV
-xpass vout gate vin vin sky130_fd_pr__pfet_01v8 L=0.18 W=3000 nf=400 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xpass vout gate vin vin sky130_fd_pr__pfet_01v8 L=0.25 W=2090 nf=472 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 xcout vout 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=550 m=550
 bload vout 0 i = 2m * tanh(v(vout) / 0.02)
@@ -48,7 +48,7 @@ set vout_settled = "$&vout_settled"
 * operating point of the ac run, which must match it
 alter vsupply dc = $&supply_volts
 alter ireference dc = 1u
-alter icopy dc = 20u
+alter icopy dc = 17u
 alter lbreak = 1e9
 alter cinject = 1
 op

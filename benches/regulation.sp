@@ -20,7 +20,8 @@ bload vout 0 i = 1m * v(load_setting) * tanh(v(vout) / 0.02)
 xdut vin 0 vref en mode vout ldo
 
 .control
-save v(vout)
+* the gate boost stays schematic, so its switch names the current that it sinks from the gate
+save v(vout) @m.xdut.xregulator.xboost.xm21.msky130_fd_pr__nfet_01v8[id]
 tran 20n 350u
 
 * mode falls at 62 us with 0.5 mA still drawn, and the load leaves at 101 us
@@ -46,6 +47,16 @@ compose earlies values $&high_half_early $&high_full_early $&low_half_early $&lo
 compose lates values $&high_half_late $&high_full_late $&low_half_late $&low_none_late
 let drift_mv = 1000 * maximum(abs(earlies - lates))
 print drift_mv
+
+* the gate boost's current in the settled windows, which must be leakage alone
+let boost_na = 1e9 * abs(@m.xdut.xregulator.xboost.xm21.msky130_fd_pr__nfet_01v8[id])
+meas tran boost_high_half max boost_na from=25u to=30u
+meas tran boost_high_full max boost_na from=45u to=50u
+meas tran boost_low_half max boost_na from=90u to=100u
+meas tran boost_low_none max boost_na from=300u to=350u
+compose boosts values $&boost_high_half $&boost_high_full $&boost_low_half $&boost_low_none
+let boost_idle_na = maximum(boosts)
+print boost_idle_na
 
 compose lows values $&high_half_min $&high_full_min $&low_half_min $&low_none_min
 compose highs values $&high_half_max $&high_full_max $&low_half_max $&low_none_max

@@ -292,3 +292,28 @@ The first pass deck of the model bench ran in a folder with only `set num_thread
 .spiceinit, and ngspice stopped on the pass device with "could not find a valid modelname", since
 the kit's binned pfet models need ngspice's HSPICE compatibility. The bench now runs every deck
 through sizing/ngspice.py, whose init file also sets ngbehavior=hsa and ng_nomodcheck.
+
+Operating points of the sizing deck with the gate boost
+-------------------------------------------------------
+
+With the gate boost's comparators in the loop, the operating point in low power at 0.5 mA failed
+every gmin and source stepping at ss, -40 C, 1.6 V, res low, and ngspice fell back to a transient
+operating point. That fallback takes each source's value at time zero, and the supply and en then
+had pwl ramps from 0 V, so the loop was solved unpowered, its loop gain read -114 dB, and no crossing
+was found. The sizing deck now gives its sources dc values only and sets the ramps with
+`alter @vsupply[pwl]` just before its wake-up transient, so a fallback solves the powered circuit.
+
+Settling of the stability bench's reference transient
+------------------------------------------------------
+
+The first staircase of the Tian bench stepped low power from 0.5 mA to no load and read the tail
+current 30 us later. The 0.5 mA to no-load step lifts the output to about 1.36 V, and the 0.2 uA
+tail brings it back only after 60 to 90 us, so the operating point's tail current differed from the
+transient's by 31 % and no margin was printed. The staircase now lowers the load in low power in two
+steps and reads no load 60 us after the last.
+
+Plot names in ngspice expressions
+---------------------------------
+
+Tian's formula needs vectors of two ac runs. Written as `$first.current_one`, ngspice read a
+variable named `first.current_one` and failed. Braces, `{$first}.current_one`, name the plot.

@@ -3,13 +3,13 @@ units microns
 snap internal
 
 # sizes, as in the schematic: W and L of each device in um, its fingers, and Cc's 30 x 30 um units
-set pair_width 73.5
-set pair_length 1.55
+set pair_width 43
+set pair_length 1.65
 set pair_fingers 8
-set load_width 160
-set load_length 1.15
+set load_width 173
+set load_length 1.1
 set load_fingers 16
-set cc_units 12
+set cc_units 10
 
 # The pair's rows and the load's units need even finger counts, the trunks between the pair's fingers
 # need six fingers or more at a pitch of 0.9 um, and the buses across the rows need fingers of 4.64 um

@@ -1,7 +1,7 @@
 load ldo_mode_mirror
 
 # high-speed leg in units, the floor's only size
-set high_speed_units 3
+set high_speed_units 1
 
 proc on_grid {x} {
     return [expr {round($x / 0.005) * 0.005}]

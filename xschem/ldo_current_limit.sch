@@ -19,8 +19,8 @@ C {iopin.sym} -200 -140 0 0 {name=p3 lab=gate}
 C {ipin.sym} -200 -110 0 0 {name=p4 lab=ilim}
 C {iopin.sym} -200 -80 0 0 {name=p5 lab=vout}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=M1
-W=27.3
-L=0.18
+W=19
+L=0.25
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {M1, reference diode: one unit, 8 um by 1 um, from the bias's 1 uA} 60 -10 0 0 0.2 0.2 {}
-T {M3, high-speed leg: 3 units, the floor of 2 to 4 uA from 1 uA, until a sizing run chooses 2 to 4} 60 110 0 0 0.2 0.2 {}
+T {M3, high-speed leg: one unit, a floor of 1 uA, from the sizing run of runs/sizing (seed 2026)} 60 110 0 0 0.2 0.2 {}
 T {M4, mode switch: W 10 so its Vds stays under 5 mV} 60 230 0 0 0.2 0.2 {}
 T {M2, M5 to M11, low-power leg: eight units in series, one eighth of the diode, 64 um2 for matching} 60 350 0 0 0.2 0.2 {}
 T {M12, the diode's grounded dummy beside its drain: source and drain on iref, so it draws no current} 60 1010 0 0 0.2 0.2 {}
@@ -50,9 +50,9 @@ C {lab_pin.sym} -20 360 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 20 360 0 1 {name=l7 lab=gnd}
 C {lab_pin.sym} 20 390 0 1 {name=l8 lab=low1}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M3
-W=24
+W=8
 L=1
-nf=3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

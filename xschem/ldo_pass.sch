@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {W 2200 um: gm 9 mS at 0.5 mA and 85 C, Cg 4 pF} 60 -120 0 0 0.2 0.2 {}
-T {L 0.15 um: dropout at 1.6 V and -40 C} 60 -95 0 0 0.2 0.2 {}
+T {W 2090 um, L 0.25 um from the sizing run of runs/sizing (seed 2026): 0.8 nA of leakage at ff, 85 C, 1.95 V} 60 -120 0 0 0.2 0.2 {}
+T {472 fingers of 4.43 um, four for each step of the tail copy's ratio of 118} 60 -95 0 0 0.2 0.2 {}
 T {four equal units, 1.41 um wide for matching} 420 -200 0 0 0.2 0.2 {}
 T {40 kOhm each: 7.5 uA at 1.2 V, fb = 0.75 vout} 420 -175 0 0 0.2 0.2 {}
 T {estimated wire loads} 60 230 0 0 0.2 0.2 {}
@@ -15,9 +15,9 @@ C {ipin.sym} -200 -140 0 0 {name=p3 lab=gate}
 C {iopin.sym} -200 -110 0 0 {name=p4 lab=vout}
 C {opin.sym} -200 -80 0 0 {name=p5 lab=fb}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=3000
-L=0.18
-nf=400
+W=2090
+L=0.25
+nf=472
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -78,3 +78,7 @@ C {parax_cap.sym} 280 300 0 0 {name=C4 gnd=gnd value=3f m=1}
 C {lab_pin.sym} 280 290 0 0 {name=l20 lab=tap2}
 C {parax_cap.sym} 340 300 0 0 {name=C5 gnd=gnd value=3f m=1}
 C {lab_pin.sym} 340 290 0 0 {name=l21 lab=tap1}
+T {Cff: two 10 x 10 um units across the upper unit, from the same run} 420 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -100 0 0 {name=C6 model=cap_mim_m3_1 W=10 L=10 MF=2 spiceprefix=X}
+C {lab_pin.sym} 560 -130 0 0 {name=l22 lab=vout}
+C {lab_pin.sym} 560 -70 0 0 {name=l23 lab=fb}

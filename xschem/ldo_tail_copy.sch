@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {sense} -40 -300 0 0 0.3 0.3 {}
-T {M1: four fingers of the pass device, same finger width and length, so N = 100 at 400 fingers} -40 -270 0 0 0.2 0.2 {}
+T {M1: four fingers of the pass device, same finger width and length, so N = 118 at 472 fingers} -40 -270 0 0 0.2 0.2 {}
 T {M2: common gate at ten times the density of M3, so the sense drain sits within 30 mV of vout} -40 -250 0 0 0.2 0.2 {}
 T {M3: diode from vout at 1 uA, own well on vout} -40 -230 0 0 0.2 0.2 {}
 T {M2 sits in a well on its source, so its Vsg matches that of M3 without body effect} -40 -210 0 0 0.2 0.2 {}
@@ -27,8 +27,8 @@ C {iopin.sym} -260 -80 0 0 {name=p5 lab=vout}
 C {iopin.sym} -260 -50 0 0 {name=p6 lab=tail}
 C {iopin.sym} -260 -20 0 0 {name=p7 lab=level}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=30
-L=0.18
+W=17.71
+L=0.25
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

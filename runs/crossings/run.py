@@ -41,6 +41,17 @@ def main(corners):
             lines += [f"    {line}" for line in output.splitlines() if not line.startswith("Not a sign-off")]
             lines.append("")
         (RECORD / f"{corner}.md").write_text("\n".join(lines))
+
+    # every row that a run printed as missed or not measured, read from the same output
+    misses = ["# Misses at the crossings", "", "Written by run.py from the records of this folder.", "",
+              "| Corner | Bench | Row line |", "|---|---|---|"]
+    for bench, corner, command, code, output in results:
+        for line in output.splitlines():
+            if line.startswith("row ") and (" missed " in line or " not measured" in line):
+                misses.append(f"| {corner} | {bench} | {line.strip()} |")
+    if len(misses) == 6:
+        misses.append("| none | | |")
+    (RECORD / "misses.md").write_text("\n".join(misses) + "\n")
     failed = sum(code != 0 for *_, code, _ in results)
     print(f"{len(results)} runs, {failed} exited non-zero; records in {RECORD}")
 

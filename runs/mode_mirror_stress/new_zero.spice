@@ -9,12 +9,8 @@ xm1 iref iref gnd gnd sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16
 xm12 iref gnd iref gnd sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 + sa=0 sb=0 sd=0
 
-* high-speed leg, three units, and the mode switch: two 0.15 um fingers 0.31 um from the ends and 0.33 um apart
+* high-speed leg, one unit, and the mode switch: two 0.15 um fingers 0.31 um from the ends and 0.33 um apart
 xm3a tail iref leg gnd sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-+ sa=0 sb=0 sd=0
-xm3b tail iref leg gnd sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-+ sa=0 sb=0 sd=0
-xm3c tail iref leg gnd sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 + sa=0 sb=0 sd=0
 xm4 leg mode gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
 + sa=0 sb=0 sd=0
