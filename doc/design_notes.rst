@@ -164,11 +164,14 @@ plates on a metal4 strap.
 Extracted capacitance under the Miller capacitor
 ------------------------------------------------
 
-Magic's extraction counts the overlap of metal4 over metal3 under the MIM top plates as 0.99 pF of
-wiring between gate and vout, although the top plate lies between them. That is 4.5 % on the 21.9 pF
-of Cc, and it alone makes the block's unity-gain frequency read 4 % below the schematic's: with that
-capacitor deleted from the extraction the figure agrees within 0.1 %. The extraction is signed off as
-it is, so the whole-loop figures carry the extra capacitance.
+Magic's extraction counts the overlap of metal4 over metal3 under the MIM top plates as wiring
+between gate and vout, although the top plate lies between them: 0.76 pF of the 0.82 pF that the
+extraction puts there with Cc of ten units (18.6 pF). With twelve units that error made the block's
+unity-gain frequency read 4 % below the schematic's, which errs on the safe side for PSRR. For phase
+margin it errs the other way, because the extra capacitance lowers fu against the output pole: with
+it removed from the extraction the margins fall by 0.7 to 1.1 degrees at tt, ss_cold and ff_hot
+(runs/mim_coupling, the stability bench on the extracted loop). The extraction is signed off as it
+is, and the rows' margins are well above the run's difference.
 
 Generated subcells and saved views
 ----------------------------------

@@ -13,6 +13,9 @@ FIGURES = ["pm_hs_deg", "pm_hs_light_deg", "pm_lp_deg"]
 SPURIOUS_FARADS_PER_UM2 = 84e-18
 UNIT_AREA_UM2 = 30 * 30
 
+# the init that signoff gives its own runs: one thread, and the compatibility that the kit's models need
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
 
 def figures(text):
     """The bench's printed figures, each exactly once."""
@@ -52,6 +55,7 @@ def corner_row(corner):
     extracted = figures((run / "run.log").read_text())
     cells, total, spurious = without_coupling((run / "cells.spice").read_text())
     (run / "cells.spice").write_text(cells)
+    (run / ".spiceinit").write_text(SPICEINIT)
     completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, check=True)
     corrected = figures(completed.stdout)
     return corner, total, spurious, extracted, corrected
