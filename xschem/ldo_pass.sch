@@ -79,6 +79,6 @@ C {lab_pin.sym} 280 290 0 0 {name=l20 lab=tap2}
 C {parax_cap.sym} 340 300 0 0 {name=C5 gnd=gnd value=3f m=1}
 C {lab_pin.sym} 340 290 0 0 {name=l21 lab=tap1}
 T {Cff: two 10 x 10 um units across the upper unit, from the same run} 420 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -100 0 0 {name=C6 model=cap_mim_m3_1 W=10 L=10 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -100 0 0 {name=Cff model=cap_mim_m3_1 W=10 L=10 MF=2 spiceprefix=X}
 C {lab_pin.sym} 560 -130 0 0 {name=l22 lab=vout}
 C {lab_pin.sym} 560 -70 0 0 {name=l23 lab=fb}
