@@ -44,8 +44,8 @@ with no unit the high-speed leg and with it the mode pin's effect on the tail va
 lower bound of 0.18 um is set by its leakage at 85 C, which the run also scores as a constraint; the
 chosen 0.25 um lies inside the range.
 
-The sizes were typed into the schematics and layout scripts as chosen, with three changes of finger
-count only: the pair has 8 fingers a device (the run counted 5) for its common-centroid rows, the load
-16 (the run counted 18) for its interdigitation, and the pass device 472 fingers of 4.43 um, four for
-each step of the copy's ratio. The limiter's sense device keeps its ratio to the pass device at the
+The sizes were typed into the schematics and layout scripts as chosen, with two changes of finger
+count only: the pair has 8 fingers a device (the run counted 5) for its common-centroid rows, and the
+load 16 (the run counted 18) for its interdigitation. The pass device has 472 fingers of 4.43 um, four
+for each step of the copy's ratio, as in the run. The limiter's sense device keeps its ratio to the pass device at the
 pass device's length.
