@@ -34,12 +34,16 @@ LOOP_CASES = [("ff_hot", 0.5, 1), ("ff_hot", 2.0, 1), ("ss_cold", 0.0, 0), ("ss_
 # a regulation point that still moves by more than this is not settled
 DRIFT_LIMIT_MV = 0.1
 
+# the model bench's runs of the load step and the wake, with the transistors and with the model
+MODEL_RUNS = {"load_step": ("load_step_transistors", "load_step_model"), "wake": ("wake_transistors", "wake_model")}
+WAKE_WINDOW_US = (4, 12)
+
 
 class CurveFailed(Exception):
     pass
 
 
-def signoff_sim(bench, corners):
+def signoff_sim(bench, corners, outputs=("run.sp", "cells.spice", "run.log")):
     out = SCRATCH / f"sim.{bench}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(SIMULATORS), "--out", str(out)]
     print(" ".join(command), flush=True)
@@ -49,8 +53,8 @@ def signoff_sim(bench, corners):
     if result.returncode != 0:
         raise CurveFailed(f"{' '.join(command)} exited {result.returncode}; its output is in {log}")
     for corner in corners:
-        for name in ("run.sp", "cells.spice", "run.log"):
-            if not (out / "spec" / bench / corner / name).is_file():
+        for name in outputs:
+            if not (out / "spec" / bench / corner / name).exists():
                 raise CurveFailed(f"{' '.join(command)} left no {name} for {corner} in {out}")
     return out, f"signoff sim {CONFIG} {bench} --corner {','.join(corners)}"
 
@@ -145,17 +149,19 @@ def crossing_margin(frequency, gain_db, phase_deg):
     return np.exp(log_crossing), 180 + phase, phase
 
 
-def blank_figure(rows=1, ratios=None):
+def blank_figure(rows=1, ratios=None, shared=True):
     plt.rcParams.update({"font.size": FONT_POINTS})
     figure = plt.figure(figsize=(WIDTH_INCHES, HEIGHT_INCHES), dpi=DOTS_PER_INCH)
-    grid = figure.add_gridspec(rows, 1, height_ratios=ratios, hspace=0.08, left=0.11, right=0.97, top=0.93, bottom=0.2)
+    space = 0.08 if shared else 0.35
+    grid = figure.add_gridspec(rows, 1, height_ratios=ratios, hspace=space, left=0.11, right=0.97, top=0.93, bottom=0.2)
     axes = [figure.add_subplot(grid[0])]
     for row in range(1, rows):
-        axes.append(figure.add_subplot(grid[row], sharex=axes[0]))
+        axes.append(figure.add_subplot(grid[row], sharex=axes[0] if shared else None))
     for axis in axes:
         axis.grid(True, linewidth=0.4, alpha=0.5)
-    for axis in axes[:-1]:
-        axis.tick_params(labelbottom=False)
+    if shared:
+        for axis in axes[:-1]:
+            axis.tick_params(labelbottom=False)
     return figure, axes
 
 
@@ -228,9 +234,56 @@ def plot_load_step(folders, run):
     finish(figure, "doc/curve_load_step.png", "High-speed load step, 0.5 to 2 mA in 1 us", run)
 
 
+def prepare_model(signoff_folder):
+    folders = {}
+    source = signoff_folder / "spec" / "model" / "tt"
+    for runs in MODEL_RUNS.values():
+        for run in runs:
+            deck, spice_init = source / run / "deck.sp", source / run / ".spiceinit"
+            if not deck.is_file() or not spice_init.is_file():
+                raise CurveFailed(f"the model bench left no deck.sp and .spiceinit in {source / run}")
+            folder = SCRATCH / "model" / run
+            if folder.exists():
+                shutil.rmtree(folder)
+            folder.mkdir(parents=True)
+            shutil.copy(spice_init, folder)
+            (folder / "run.sp").write_text(with_output(deck.read_text(), ["v(vout)"], [f"wrdata {run}.txt v(vout)"]))
+            folders[run] = folder
+    return folders
+
+
+def plot_model(folders, run):
+    figure, (step, wake) = blank_figure(2, [1, 1], shared=False)
+    styles = {"transistors": {"color": "tab:blue"}, "model": {"color": "tab:red", "linestyle": "--"}}
+    panels = [
+        (step, MODEL_RUNS["load_step"], STEP_WINDOW_US, "undershoot_mv", "undershoot {:.2f} mV", "0.5 to 2 mA in 1 us at 30 us"),
+        (wake, MODEL_RUNS["wake"], WAKE_WINDOW_US, "wake_us", "wake {:.2f} us", "en rises at 5 us, 600 ohm"),
+    ]
+    for axis, runs, window, figure_name, label, condition in panels:
+        shown = []
+        for name in runs:
+            folder = folders[name]
+            data = read_columns(folder / f"{name}.txt", ["time", "v(vout)"])
+            source = name.rsplit("_", 1)[1]
+            time_us = 1e6 * data["time"]
+            value = printed(folder / "run.log", figure_name)
+            axis.plot(time_us, data["v(vout)"], label=f"{source}, " + label.format(value), **styles[source])
+            shown.append(data["v(vout)"][(time_us >= window[0]) & (time_us <= window[1])])
+        axis.set_xlim(*window)
+        axis.set_ylabel("vout (V)")
+        axis.legend(loc="lower right", frameon=False, title=condition, title_fontsize=FONT_POINTS, alignment="left")
+        if axis is step:
+            shown = np.concatenate(shown)
+            axis.set_ylim(shown.min() - 0.004, shown.max() + 0.004)
+
+    step.set_xlabel("time (us)")
+    wake.set_xlabel("time (us)")
+    finish(figure, "doc/curve_model.png", "Fitted model against the transistors at tt, high speed", run)
+
+
 def logged_cases(log):
     cases = {}
-    pattern = r"^case (\d+) load (\S+) ma mode (\S+) margin (\S+) crossing (\S+)"
+    pattern = r"^case (\d+) load (\S+) ma mode (\S+) (?:tail \S+ )?margin (\S+) crossing (\S+)"
     for number, load, mode, margin, crossing in re.findall(pattern, log.read_text(), re.MULTILINE):
         cases[(float(load), int(float(mode)))] = (int(number), float(margin))
     return cases
@@ -247,9 +300,9 @@ def prepare_loop_gain(signoff_folder):
             if (load, mode) not in cases:
                 raise CurveFailed(f"the stability run at {corner} has no case of {load} mA in mode {mode}")
 
-            # Each ac run of the deck's loop makes a plot of its own, ac1 for the first case.
+            # Each case of the deck's loop runs two ac analyses, and its loop gain is in the second's plot.
             number = cases[(load, mode)][0]
-            writes += [f"setplot ac{number + 1}", f"wrdata loop_gain_{number}.txt gain_db phase_deg"]
+            writes += [f"setplot ac{2 * number + 2}", f"wrdata loop_gain_{number}.txt gain_db phase_deg"]
         folder = run_folder(signoff_folder, "stability", corner, "loop_gain")
         (folder / "run.sp").write_text(with_output(prepared_deck(signoff_folder, "stability", corner), [], writes))
         folders.append(folder)
@@ -286,7 +339,7 @@ def plot_loop_gain(folders, run):
     phase.legend(handles=magnitude.get_lines()[:len(LOOP_CASES)], loc="lower left", frameon=False, fontsize=FONT_POINTS - 1.5)
     phase.set_xlabel("frequency (Hz)")
     phase.set_xlim(10, 1e8)
-    finish(figure, "doc/curve_loop_gain.png", "Loop gain broken at fb, worst corner of each mode", run)
+    finish(figure, "doc/curve_loop_gain.png", "Loop gain by double injection at fb, worst corner of each mode", run)
 
 
 def prepare_psrr(signoff_folder):
@@ -375,6 +428,7 @@ def main():
     step_signoff, step_run = signoff_sim("load_step", CORNERS)
     stability_signoff, stability_run = signoff_sim("stability", sorted({corner for corner, _, _ in LOOP_CASES}))
     psrr_signoff, psrr_run = signoff_sim("psrr", CORNERS)
+    model_signoff, model_run = signoff_sim("model", ["tt"], ("cells.spice", "ldo_model.spice") + sum(MODEL_RUNS.values(), ()))
 
     # decks with their outputs
     wake = prepare_wake(wake_signoff)
@@ -382,9 +436,10 @@ def main():
     loop_gain = prepare_loop_gain(stability_signoff)
     psrr = prepare_psrr(psrr_signoff)
     regulation = prepare_load_regulation(step_signoff)
+    model = prepare_model(model_signoff)
 
     # the long regulation transients first
-    simulate_all(regulation + load_step + [wake] + loop_gain + psrr)
+    simulate_all(regulation + load_step + [wake] + list(model.values()) + loop_gain + psrr)
 
     # curves
     plot_wake(wake, wake_run)
@@ -393,6 +448,7 @@ def main():
     plot_psrr(psrr, psrr_run)
     regulation_run = f"{REGULATION_DECK} after the header of {step_run}"
     plot_load_regulation(regulation, regulation_run)
+    plot_model(model, model_run)
 
 
 if __name__ == "__main__":

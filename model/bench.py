@@ -14,13 +14,24 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 VERILOG_A = ROOT / "model" / "ldo.va"
 LOAD_STEP = ROOT / "benches" / "load_step.sp"
+WAKE = ROOT / "benches" / "wake.sp"
 TOP_LEVEL_INCLUDE = ".include spice/ldo.spice"
+MODEL_NAME = "ldo_fitted"
 
 REFERENCE_VOLTS = 0.9
 PASS_OUTPUTS = ("1.1", "1.2", "1.3")
+COPY_OUTPUTS = ("1.2", "0.1")
+DIVIDER_FREQUENCY = 1e6
 MID_LOAD = {"high": 1.25e-3, "low": 0.25e-3}
+TOP_LOAD = {"high": 2e-3, "low": 0.5e-3}
 LIMIT_LOAD_OHMS = 150
-MODEL_NAME = "ldo_fitted"
+
+# the amplifier's three points in each mode: the floor alone, then with the copy of the middle and the top load
+AMPLIFIER_POINTS = (0, 1, 2)
+REFERENCE_POINT = ("high", 1)
+
+# a copy under this share of its clamp is read as unclamped
+UNCLAMPED_SHARE = 0.25
 
 
 class BenchError(RuntimeError):
@@ -78,9 +89,9 @@ def characterise_pass(corner):
     folder = corner["folder"] / "pass"
     includes = [corner["header"], corner["netlist"]]
     figures = simulate(
-        prepared(DECKS / "pass.sp", includes),
+        prepared(DECKS / "pass.sp", includes, {"divider_frequency": DIVIDER_FREQUENCY}),
         folder,
-        ["gate_total_cap", "gate_drain_cap", "divider_current", "divider_ratio"],
+        ["gate_total_cap", "gate_drain_cap", "divider_current", "divider_ratio", "feedback_real", "feedback_imag"],
     )
     vdd = corner["vdd"]
     curves = {}
@@ -104,56 +115,184 @@ def characterise_pass(corner):
     parameters["pass_gate_source_cap"] = figures["gate_total_cap"] - figures["gate_drain_cap"]
     parameters["divider_ratio"] = figures["divider_ratio"]
     parameters["divider_resistance"] = 1.2 / figures["divider_current"]
+    response = figures["feedback_real"] + 1j * figures["feedback_imag"]
+    feedforward, feedback = fit.divider_caps(parameters["divider_ratio"], parameters["divider_resistance"], response,
+                                             DIVIDER_FREQUENCY)
+    parameters["divider_feedforward_cap"] = feedforward
+    parameters["divider_feedback_cap"] = feedback
 
-    # gate voltage of each mode's reference point, read off the simulated curve
-    order = np.argsort(current)
+    # gate voltage of each mode's reference point, read off the simulated curve where it rises
+    read = current >= 0.1 * min(MID_LOAD.values())
+    order = np.argsort(current[read])
+    if np.any(np.diff(drive[read][order]) <= 0):
+        raise BenchError("the pass current does not rise with gate drive over the load range")
     gate_volts = {}
     for mode, load in MID_LOAD.items():
-        gate_volts[mode] = vdd - float(np.interp(math.log(load), np.log(current[order]), drive[order]))
+        gate_volts[mode] = vdd - float(np.interp(math.log(load), np.log(current[read][order]), drive[read][order]))
     return parameters, gate_volts, pass_fit_error
 
 
-def characterise_amplifier(corner, gate_volts):
+def characterise_copy(corner, pass_parameters, thermal):
+    folder = corner["folder"] / "copy"
+    includes = [corner["header"], corner["netlist"]]
+    simulate(prepared(DECKS / "copy.sp", includes), folder, [])
+    vdd = corner["vdd"]
+    curves = {}
+    for output in COPY_OUTPUTS:
+        curves[output] = read_pairs(folder / f"copy_curve_{output}", 4)
+    high, low = (float(output) for output in COPY_OUTPUTS)
+    gate, pass_current, copy, level, supply = curves[COPY_OUTPUTS[0]]
+    low_gate, low_pass, low_copy = curves[COPY_OUTPUTS[1]][:3]
+    if len(low_gate) != len(gate) or np.any(np.abs(low_gate - gate) > 1e-9):
+        raise BenchError("the copy's two curves are not swept over the same gate voltages")
+    drive = vdd - gate
+
+    # the sense drain's floor from the copy's drop near gnd, read where the clamp does not act
+    largest = float(copy.max())
+    unclamped = (pass_current >= 50e-6) & (low_pass >= 50e-6) & (copy < UNCLAMPED_SHARE * largest)
+    measured = (low_copy[unclamped] / copy[unclamped]) / (low_pass[unclamped] / pass_current[unclamped])
+    floor = fit.fit_sense_floor(drive[unclamped], vdd, low, high, measured, pass_parameters, thermal)
+
+    # ratio and clamp against the sense device's own current at 1.2 V out
+    sense = pass_current * fit.sense_share(drive, vdd, high, floor, pass_parameters, thermal)
+    parameters = fit.fit_copy(sense, copy)
+    parameters["copy_drain_floor"] = floor
+
+    # the level's and the sense branch's shares of the copy, read below the clamp
+    unclamped = (pass_current >= 50e-6) & (copy < UNCLAMPED_SHARE * parameters["copy_clamp"])
+    parameters["level_ratio"] = fit.fit_share(copy, level, unclamped)
+    parameters["copy_supply_ratio"] = fit.fit_share(copy, supply, unclamped)
+
+    # worst error of the fitted copy over the load range, at both outputs
+    errors = []
+    for output in COPY_OUTPUTS:
+        gate, current, measured_copy = curves[output][:3]
+        load_range = (current >= 0.1e-3) & (current <= 4e-3)
+        share = fit.sense_share(vdd - gate[load_range], vdd, float(output), floor, pass_parameters, thermal)
+        modelled = fit.clamped_copy(current[load_range] * share, parameters["copy_ratio"], parameters["copy_clamp"],
+                                    parameters["copy_sharpness"])
+        errors.append(float(np.max(np.abs(modelled / measured_copy[load_range] - 1))))
+    return parameters, 100 * max(errors)
+
+
+def copy_points(copy_parameters):
+    """The copy at each mode's middle and top load, which the amplifier deck adds to the floor."""
+    points = {}
+    for mode in ("high", "low"):
+        for name, load in (("mid", MID_LOAD[mode]), ("top", TOP_LOAD[mode])):
+            points[f"copy_{name}_{mode}"] = float(fit.clamped_copy(
+                load, copy_parameters["copy_ratio"], copy_parameters["copy_clamp"], copy_parameters["copy_sharpness"]))
+    return points
+
+
+def characterise_amplifier(corner, gate_volts, copies, thermal):
     folder = corner["folder"] / "amplifier"
     includes = [corner["header"], corner["netlist"]]
-    names = ["bias_start", "tail_start", "tail_op_error"]
+    names = ["bias_start", "hold_start", "tail_start", "tail_op_error"]
     for mode in ("high", "low"):
-        names += [f"tail_{mode}", f"supply_current_{mode}", f"miller_cap_{mode}", f"gate_cap_{mode}"]
+        names += [f"tail_{mode}", f"supply_current_{mode}", f"miller_cap_{mode}", f"gate_cap_{mode}", f"input_cap_{mode}"]
+        names += [f"total_tail_{mode}_{point}" for point in AMPLIFIER_POINTS]
     figures = simulate(
         prepared(DECKS / "amplifier.sp", includes,
-                 {"gate_volts_high": gate_volts["high"], "gate_volts_low": gate_volts["low"]}),
+                 dict(copies, gate_volts_high=gate_volts["high"], gate_volts_low=gate_volts["low"])),
         folder,
         names,
     )
     if figures["tail_op_error"] > 0.05:
         raise BenchError(f"the operating point's tail differs from the transient's by {100 * figures['tail_op_error']:.1f} %")
 
-    # The bias releases the gate clamp, and the tail follows only once the bias current has charged
-    # the mirror's gates, so the mirror's lag takes the time between the two.
+    # The tail follows only once the bias current has charged the mirror's gates, so the mirror's lag
+    # runs from the bias's start; hold, which releases the gate clamp, rises part way through the bias's.
+    start_delay = fit.lag_from_rise(figures["bias_start"])
     parameters = {
-        "start_delay": fit.lag_from_rise(figures["bias_start"]),
+        "start_delay": start_delay,
+        "start_share": fit.START_SHARE,
+        "hold_share": fit.share_at(figures["hold_start"], start_delay),
         "mirror_delay": fit.lag_from_rise(figures["tail_start"] - figures["bias_start"]),
     }
+
+    # each point's tail must be the floor and the copy that the deck was asked for
+    points = {}
     for mode in ("high", "low"):
-        tail = figures[f"tail_{mode}"]
-        feedback, _, current = read_pairs(folder / f"amplifier_input_{mode}", 2)
-        gm, offset = fit.fit_amplifier_input(feedback, current, REFERENCE_VOLTS, tail)
-        _, gate, current = read_pairs(folder / f"amplifier_output_{mode}", 2)
-        resistance = fit.fit_output_resistance(gate, current)
-        frequency, real, imaginary = read_pairs(folder / f"amplifier_gm_{mode}", 2)
-        pole = fit.fit_mirror_pole(frequency, real + 1j * imaginary)
+        asked = [0.0, copies[f"copy_mid_{mode}"], copies[f"copy_top_{mode}"]]
+        for point in AMPLIFIER_POINTS:
+            tail = figures[f"total_tail_{mode}_{point}"]
+            expected = figures[f"tail_{mode}"] + asked[point]
+            if abs(tail / expected - 1) > 0.02:
+                raise BenchError(f"the amplifier's tail at {mode} {point} is {tail:.4g} A, "
+                                 f"not the floor and copy of {expected:.4g} A")
+            suffix = f"{mode}_{point}"
+            feedback, _, current = read_pairs(folder / f"amplifier_input_{suffix}", 2)
+            gm, offset = fit.fit_amplifier_input(feedback, current, REFERENCE_VOLTS, tail)
+            _, gate, current = read_pairs(folder / f"amplifier_output_{suffix}", 2)
+            resistance = fit.fit_output_resistance(gate, current)
+            frequency, real, imaginary = read_pairs(folder / f"amplifier_gm_{suffix}", 2)
+            pole = fit.fit_mirror_pole(frequency, real + 1j * imaginary)
+            points[(mode, point)] = {"tail": tail, "gm": gm, "offset": offset, "resistance": resistance, "pole": pole}
+
+    # gm against the tail in one curve for both modes, since the mode sets only the floor
+    tails = np.array([point["tail"] for point in points.values()])
+    gms = np.array([point["gm"] for point in points.values()])
+    parameters.update(fit.fit_pair(tails, gms, thermal))
+    modelled = fit.pair_gm(tails, parameters["pair_slope"], parameters["pair_specific_current"], thermal)
+    pair_fit_error = 100 * float(np.max(np.abs(modelled / gms - 1)))
+
+    # output conductance and mirror pole as power laws of the tail about the high-speed middle point
+    reference = points[REFERENCE_POINT]["tail"]
+    conductance, conductance_exponent = fit.fit_power_law(
+        tails, [1 / point["resistance"] for point in points.values()], reference)
+    pole, pole_exponent = fit.fit_power_law(tails, [point["pole"] for point in points.values()], reference)
+    parameters.update({
+        "tail_reference": reference,
+        "output_resistance": 1 / conductance,
+        "output_conductance_exponent": conductance_exponent,
+        "mirror_pole": pole,
+        "mirror_pole_exponent": pole_exponent,
+    })
+
+    # the offsets where each mode regulates its middle load
+    for mode in ("high", "low"):
         parameters.update({
-            f"tail_{mode}": tail,
-            f"gm_{mode}": gm,
-            f"offset_{mode}": offset,
+            f"tail_{mode}": figures[f"tail_{mode}"],
+            f"offset_{mode}": points[(mode, 1)]["offset"],
             f"offset_gate_drive_{mode}": corner["vdd"] - gate_volts[mode],
-            f"output_resistance_{mode}": resistance,
-            f"mirror_pole_{mode}": pole,
             f"supply_current_{mode}": figures[f"supply_current_{mode}"],
         })
     parameters["miller_cap"] = figures["miller_cap_high"]
     parameters["amplifier_output_cap"] = figures["gate_cap_high"]
-    return parameters
+    parameters["amplifier_input_cap"] = figures["input_cap_high"]
+    return parameters, pair_fit_error
+
+
+def characterise_boost(corner, gate_volts, start_delay):
+    folder = corner["folder"] / "boost"
+    includes = [corner["header"], corner["netlist"]]
+    figures = simulate(prepared(DECKS / "boost.sp", includes, {"gate_volts": gate_volts}), folder,
+                       ["boost_start", "release_time", "boost_supply_current"])
+
+    # sink against fb, and its release against the level current, which the deck sweeps in uA
+    feedback, sink = read_pairs(folder / "boost_feedback", 1)
+    boost_current = float(sink[0])
+    feedback, sink = read_pairs(folder / "boost_feedback_fine", 1)
+    threshold, width = fit.fit_switch(feedback, sink, boost_current)
+    _, sink = read_pairs(folder / "boost_level", 1)
+    if abs(float(sink[0]) / boost_current - 1) > 0.02:
+        raise BenchError(f"the boost sinks {sink[0]:.4g} A at no level current but {boost_current:.4g} A at low fb")
+    level, sink = read_pairs(folder / "boost_level_fine", 1)
+    release, _ = fit.fit_switch(1e-6 * level, sink, boost_current)
+
+    # A level stepped to twice the release takes the level node from vin to the inverter's vin / 2 on
+    # an excess of one release current, which gives the node's capacitance.
+    level_cap = release * figures["release_time"] / (0.5 * corner["vdd"])
+    return {
+        "boost_current": boost_current,
+        "boost_offset": REFERENCE_VOLTS - threshold,
+        "boost_width": width,
+        "boost_release": release,
+        "level_cap": level_cap,
+        "boost_share": fit.share_at(figures["boost_start"], start_delay),
+        "boost_supply_current": figures["boost_supply_current"],
+    }
 
 
 def characterise_limit(corner, tail, divider_resistance):
@@ -168,11 +307,21 @@ def characterise_limit(corner, tail, divider_resistance):
 
 
 def fitted_parameters(corner):
-    """Every parameter of model/ldo.va that the corner's block simulations give, and the pass fit's error."""
+    """Every parameter of model/ldo.va that the corner's block simulations give, and the worst errors of its fits."""
+    thermal = fit.thermal_voltage(corner["temperature"])
     parameters, gate_volts, pass_fit_error = characterise_pass(corner)
-    parameters.update(characterise_amplifier(corner, gate_volts))
-    parameters["current_limit"] = characterise_limit(corner, parameters["tail_high"], parameters["divider_resistance"])
-    return parameters, pass_fit_error
+    copy_parameters, copy_fit_error = characterise_copy(corner, parameters, thermal)
+    parameters.update(copy_parameters)
+    amplifier, pair_fit_error = characterise_amplifier(corner, gate_volts, copy_points(copy_parameters), thermal)
+    parameters.update(amplifier)
+    parameters.update(characterise_boost(corner, gate_volts["high"], parameters["start_delay"]))
+
+    # in limit the amplifier sinks its whole tail, the floor and the clamped copy, from the gate
+    parameters["current_limit"] = characterise_limit(
+        corner, parameters["tail_high"] + parameters["copy_clamp"], parameters["divider_resistance"])
+    errors = {"pass_fit_error_pct": pass_fit_error, "copy_fit_error_pct": copy_fit_error,
+              "pair_fit_error_pct": pair_fit_error}
+    return parameters, errors
 
 
 def model_card(parameters):
@@ -208,11 +357,11 @@ def loading_model(text, osdi):
     return "\n".join(lines) + "\n"
 
 
-def load_step_decks(corner, model_spice, osdi):
-    """The load step bench with the transistors, and the same deck with the model in their place."""
-    text = LOAD_STEP.read_text()
+def paired_decks(deck, corner, model_spice, osdi):
+    """A bench deck with the transistors, and the same deck with the model in their place."""
+    text = Path(deck).read_text()
     if text.count(TOP_LEVEL_INCLUDE + "\n") != 1 or text.count(".endc") != 1:
-        raise BenchError(f"{LOAD_STEP.name} no longer has one '{TOP_LEVEL_INCLUDE}' and one .endc")
+        raise BenchError(f"{Path(deck).name} no longer has one '{TOP_LEVEL_INCLUDE}' and one .endc")
     title, body = text.split("\n", 1)
     body = body.replace(".endc", "echo end_of_figures = 1\n.endc")
     transistors = "\n".join([
@@ -229,8 +378,22 @@ def load_step_decks(corner, model_spice, osdi):
     return transistors, model
 
 
+def wake_figures(text, folder):
+    """The wake bench's figures; its wake time is None where the deck prints none, as it does for an
+    output that never regulates."""
+    returncode, output = ngspice.run(text, folder)
+    figures = ngspice.read_figures(output, returncode, ["inrush_ma"])
+    try:
+        figures.update(ngspice.read_figures(output, returncode, ["inrush_ma", "wake_us"]))
+    except ngspice.OutputError as error:
+        if "missing" not in str(error):
+            raise
+        figures["wake_us"] = None
+    return figures
+
+
 def run(corner):
-    parameters, pass_fit_error = fitted_parameters(corner)
+    parameters, fit_errors = fitted_parameters(corner)
     folder = corner["folder"]
     model_spice = folder / "ldo_model.spice"
     model_spice.write_text(model_card(parameters))
@@ -238,21 +401,31 @@ def run(corner):
         {"corner": corner["corner"], "parameters": parameters}, indent=1, sort_keys=True) + "\n")
     osdi = compile_model(folder / "osdi")
 
-    transistor_deck, model_deck = load_step_decks(corner, model_spice, osdi)
+    transistor_deck, model_deck = paired_decks(LOAD_STEP, corner, model_spice, osdi)
     names = ["before", "lowest", "undershoot_mv"]
     transistors = simulate(transistor_deck, folder / "load_step_transistors", names)
     model = simulate(model_deck, folder / "load_step_model", names)
 
+    transistor_deck, model_deck = paired_decks(WAKE, corner, model_spice, osdi)
+    transistor_wake = wake_figures(transistor_deck, folder / "wake_transistors")
+    model_wake = wake_figures(model_deck, folder / "wake_model")
+
     error = fit.signed_error_pct(model["undershoot_mv"], transistors["undershoot_mv"])
-    return parameters, {
+    figures = {
         "undershoot_error_pct": abs(error),
         "undershoot_error_signed_pct": error,
         "transistor_undershoot_mv": transistors["undershoot_mv"],
         "model_undershoot_mv": model["undershoot_mv"],
         "model_vout_v": model["before"],
         "transistor_vout_v": transistors["before"],
-        "pass_fit_error_pct": pass_fit_error,
+        "model_inrush_ma": model_wake["inrush_ma"],
+        "transistor_inrush_ma": transistor_wake["inrush_ma"],
     }
+    for name, wake in (("model_wake_us", model_wake), ("transistor_wake_us", transistor_wake)):
+        if wake["wake_us"] is not None:
+            figures[name] = wake["wake_us"]
+    figures.update(fit_errors)
+    return parameters, figures
 
 
 def main():

@@ -193,6 +193,37 @@ def wake_time(time, vout, rise, settle_start, settle_end):
     return float(entry - rise), settled
 
 
+def edge_time(times, values, index, edge):
+    """Time at which the output crosses edge between samples index - 1 and index."""
+    before, after = values[index - 1], values[index]
+    return float(times[index - 1] + (edge - before) * (times[index] - times[index - 1]) / (after - before))
+
+
+def regulated_span(time, vout, rise, fall):
+    """The output's first entry into 1.15 to 1.25 V after rise, its extremes from then until fall, and
+    the first time that it leaves the range again.
+
+    Entry and exit are None when the output never enters or never leaves; with no entry the extremes
+    are those of the whole span from rise to fall.
+    """
+    times, values = window(time, vout, rise, fall)
+    inside = (values >= REGULATED[0]) & (values <= REGULATED[1])
+    if not inside.any():
+        return {"entry": None, "lowest": float(values.min()), "highest": float(values.max()), "exit": None}
+    first = int(np.argmax(inside))
+    if first == 0:
+        entry = float(times[0])
+    else:
+        entry = edge_time(times, values, first, REGULATED[0] if values[first - 1] < REGULATED[0] else REGULATED[1])
+    after = values[first:]
+    outside = np.nonzero(~inside[first:])[0]
+    leaving = None
+    if len(outside):
+        index = first + int(outside[0])
+        leaving = edge_time(times, values, index, REGULATED[0] if values[index] < REGULATED[0] else REGULATED[1])
+    return {"entry": entry, "lowest": float(after.min()), "highest": float(after.max()), "exit": leaving}
+
+
 def settled_error(time, vout, start, end):
     """Largest distance of the output from 1.2 V between start and end."""
     _, values = window(time, vout, start, end)
@@ -231,12 +262,19 @@ def measure_set(time, en, vout, supply, supply_volts, settings, cycles, timing=T
 
     # the settled value is taken just before the first change after the wake
     first_change = min(settings["load_step"], settings["mode_fall"])
-    wakes, errors = [], []
+    wakes, errors, spans = [], [], []
     for rise, fall in zip(rises, falls):
         settle_end = rise + first_change - 1e-6
         wake, _ = wake_time(time, vout, rise, settle_end - SETTLE_SPAN, settle_end)
         wakes.append(wake)
         errors.append(settled_error(time, vout, fall - ERROR_MARGIN - ERROR_SPAN, fall - ERROR_MARGIN))
+
+        # span times are kept from en rising
+        span = regulated_span(time, vout, rise, fall)
+        for key in ("entry", "exit"):
+            if span[key] is not None:
+                span[key] -= rise
+        spans.append(span)
 
     awake = sum(average(time, supply, rise, fall) * (fall - rise) for rise, fall in zip(rises, falls))
     asleep = sum(average(time, supply, fall, end) * (end - fall) for fall, end in zip(falls, ends))
@@ -245,6 +283,7 @@ def measure_set(time, en, vout, supply, supply_volts, settings, cycles, timing=T
     return {
         "wake": wakes,
         "error": errors,
+        "span": spans,
         "supply_awake": awake / awake_time,
         "supply_asleep": asleep / asleep_time,
         "supply_whole": average(time, supply, starts[0], ends[-1]),
@@ -252,9 +291,10 @@ def measure_set(time, en, vout, supply, supply_volts, settings, cycles, timing=T
 
 
 def failures_of(name, measured):
-    """Every wake over its limit or without a regulated output, and every settled error over its limit."""
+    """Every wake over its limit or without a regulated output, every settled error over its limit, and
+    every cycle whose output leaves 1.15 to 1.25 V between its wake and en falling, or never enters it."""
     found = []
-    for cycle, (wake, error) in enumerate(zip(measured["wake"], measured["error"])):
+    for cycle, (wake, error, span) in enumerate(zip(measured["wake"], measured["error"], measured["span"])):
         if wake is None:
             found.append({"set": name, "cycle": cycle, "kind": "no regulated wake"})
         elif wake > WAKE_LIMIT:
@@ -262,6 +302,13 @@ def failures_of(name, measured):
         if error > ERROR_LIMIT:
             found.append({"set": name, "cycle": cycle, "kind": "settled error over 50 mV",
                           "error_mv": round(1e3 * error, 3)})
+        if span["entry"] is None:
+            found.append({"set": name, "cycle": cycle, "kind": "never within 1.15 to 1.25 V while en is high",
+                          "lowest_v": round(span["lowest"], 4), "highest_v": round(span["highest"], 4)})
+        elif span["exit"] is not None:
+            found.append({"set": name, "cycle": cycle, "kind": "left 1.15 to 1.25 V after the wake",
+                          "left_at_us": round(1e6 * span["exit"], 3), "lowest_v": round(span["lowest"], 4),
+                          "highest_v": round(span["highest"], 4)})
     return found
 
 
@@ -328,10 +375,16 @@ def set_record(name, settings, measured):
         return record
     wakes = [microseconds(value) for value in measured["wake"]]
     errors = [millivolts(value) for value in measured["error"]]
+    entries = [microseconds(span["entry"]) for span in measured["span"]]
+    lowest = [round(span["lowest"], 4) for span in measured["span"]]
+    highest = [round(span["highest"], 4) for span in measured["span"]]
     record.update({
         "points": measured["points"],
         "wake_us": {"min": least(wakes), "max": worst(wakes), "cycles": wakes},
         "settled_error_mv": {"min": least(errors), "max": worst(errors), "cycles": errors},
+        "regulated_entry_us": {"min": least(entries), "max": worst(entries), "cycles": entries},
+        "lowest_after_wake_v": {"min": least(lowest), "cycles": lowest},
+        "highest_after_wake_v": {"max": worst(highest), "cycles": highest},
         "supply_current_ua": {
             "awake": round(1e6 * measured["supply_awake"], 3),
             "asleep": round(1e6 * measured["supply_asleep"], 4),
@@ -348,18 +401,19 @@ def summary(record):
         f"Made by `{record['commands'][0]}` and then `{record['commands'][1]}`, {record['cycles']} cycles a set, "
         f"en high {record['timing_us']['on_time']} us of every {record['timing_us']['period']} us.",
         "",
-        "| Set | Wake min (us) | Wake max (us) | Settled error max (mV) | Supply awake (uA) | Supply asleep (uA) "
-        "| Supply whole cycle (uA) | Simulation (s) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Set | Wake min (us) | Wake max (us) | Settled error max (mV) | Lowest after wake (V) "
+        "| Highest after wake (V) | Supply awake (uA) | Supply asleep (uA) | Supply whole cycle (uA) | Simulation (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for name, entry in record["sets"].items():
         if "simulation_failed" in entry:
-            lines.append(f"| {name} | simulation failed: {entry['simulation_failed']} | | | | | "
+            lines.append(f"| {name} | simulation failed: {entry['simulation_failed']} | | | | | | | "
                          f"| {entry['simulation_seconds']} |")
             continue
         current = entry["supply_current_ua"]
         lines.append(f"| {name} | {entry['wake_us']['min']} | {entry['wake_us']['max']} "
-                     f"| {entry['settled_error_mv']['max']} | {current['awake']} | {current['asleep']} "
+                     f"| {entry['settled_error_mv']['max']} | {entry['lowest_after_wake_v']['min']} "
+                     f"| {entry['highest_after_wake_v']['max']} | {current['awake']} | {current['asleep']} "
                      f"| {current['whole_cycle']} | {entry['simulation_seconds']} |")
     lines += ["", f"Failures: {record['failure_count']}."]
     for failure in record["failures"]:

@@ -4,6 +4,9 @@ import numpy as np
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
+# share of the settled current at which a start-up is timed, in the decks and in the model's lags
+START_SHARE = 0.9
+
 
 class FitError(RuntimeError):
     """A curve cannot give the parameter that is asked of it."""
@@ -68,6 +71,28 @@ def fit_pass(drive, current, source_drain, thermal, dibl=0.0, low=50e-6, high=6e
     return {"pass_k": math.exp(log_k), "pass_threshold": threshold, "pass_slope": slope}
 
 
+def divider_caps(ratio, resistance, response, frequency):
+    """Capacitance across the divider's upper part and from fb to gnd, from fb's complex response to vout.
+
+    With the upper conductance Gt = 1 / ((1 - ratio) R), the lower Gb = 1 / (ratio R) and s = j w,
+    fb / vout = (Gt + s Cff) / (Gt + Gb + s (Cff + Cfb)), whose real and imaginary parts give the two.
+    """
+    omega = 2 * math.pi * frequency
+    upper = 1 / ((1 - ratio) * resistance)
+    total = upper + 1 / (ratio * resistance)
+    real, imaginary = response.real, response.imag
+    if imaginary == 0:
+        raise FitError("fb's response to vout has no imaginary part, so no capacitance can be read")
+    capacitance = (real * total - upper) / (imaginary * omega)
+    feedforward = (imaginary * total + real * omega * capacitance) / omega
+    feedback = capacitance - feedforward
+
+    # a capacitance below -1 fF is no rounding
+    if feedforward < -1e-15 or feedback < -1e-15:
+        raise FitError(f"the divider's capacitances {feedforward:.3g} and {feedback:.3g} F are negative")
+    return max(feedforward, 0.0), max(feedback, 0.0)
+
+
 def fit_dibl(drive, current_short, current_long, source_drain_short, source_drain_long, low=0.5e-3, high=2e-3):
     """Threshold lowering per volt of drain voltage, from two curves against the same gate drives.
 
@@ -79,7 +104,12 @@ def fit_dibl(drive, current_short, current_long, source_drain_short, source_drai
     current_long = np.asarray(current_long, dtype=float)
     order = np.argsort(drive)
     drive, current_short, current_long = drive[order], current_short[order], current_long[order]
-    if np.any(np.diff(current_short) <= 0) or np.any(np.diff(current_long) <= 0):
+
+    # Leakage far below the load range sits on the simulator's rounding, so only currents from a tenth
+    # of low up are read; there each curve must rise.
+    read = (current_short >= 0.1 * low) & (current_long >= 0.1 * low)
+    drive, current_short, current_long = drive[read], current_short[read], current_long[read]
+    if len(drive) < 3 or np.any(np.diff(current_short) <= 0) or np.any(np.diff(current_long) <= 0):
         raise FitError("a pass curve does not rise with gate drive")
     currents = np.geomspace(low, high, 9)
     if currents[-1] > min(current_short[-1], current_long[-1]) or currents[0] < max(current_short[0], current_long[0]):
@@ -93,8 +123,9 @@ def zero_crossing(x, y):
     """x at the one place where y changes sign, by linear interpolation."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
-    signs = np.sign(y)
-    changes = np.nonzero(signs[:-1] * signs[1:] < 0)[0]
+    # a sample at exactly zero counts with the positive side, so that it is crossed once, not twice or never
+    negative = y < 0
+    changes = np.nonzero(negative[:-1] != negative[1:])[0]
     if len(changes) != 1:
         raise FitError(f"the curve crosses zero {len(changes)} times, not once")
     index = changes[0]
@@ -162,11 +193,194 @@ def fit_mirror_pole(frequency, response):
     return pole
 
 
-def lag_from_rise(rise_time, share=0.9):
+def sense_drain(vout, floor, width):
+    """Drain of the copy's sense device: vout, held smoothly above floor by its cascode."""
+    return vout + width * softplus((floor - vout) / width)
+
+
+def sense_share(drive, supply, vout, floor, pass_parameters, thermal):
+    """Current of the sense device against the pass device's at the same gate drive, before the copy ratio.
+
+    The sense device is the pass device scaled down, with its drain at sense_drain, as model/ldo.va writes it.
+    """
+    k, threshold, slope, dibl = (pass_parameters[name] for name in ("pass_k", "pass_threshold", "pass_slope", "pass_dibl"))
+    drain = sense_drain(vout, floor, 2 * slope * thermal)
+    sense = pass_current(drive, supply - drain, k, threshold, slope, dibl, thermal)
+    main = pass_current(drive, supply - vout, k, threshold, slope, dibl, thermal)
+    return sense / main
+
+
+def fit_sense_floor(drive, supply, vout_low, vout_high, measured, pass_parameters, thermal):
+    """Floor of the sense device's drain from the copy's drop with the output near gnd.
+
+    measured is the copy's share of the pass current with the output at vout_low over its share at
+    vout_high, at the same gate drives; the floor is found on a shrinking grid from gnd to vout_high.
+    """
+    drive = np.asarray(drive, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if len(drive) < 3 or np.any(measured <= 0):
+        raise FitError("the copy's drop near gnd needs three or more positive points")
+    logged = np.log(measured)
+
+    def error(floor):
+        low = sense_share(drive, supply, vout_low, floor, pass_parameters, thermal)
+        high = sense_share(drive, supply, vout_high, floor, pass_parameters, thermal)
+        return float(np.sum((np.log(low / high) - logged) ** 2))
+
+    low, high = 0.0, vout_high
+    for _ in range(6):
+        grid = np.linspace(low, high, 41)
+        best = float(grid[int(np.argmin([error(value) for value in grid]))])
+        span = (high - low) / 10
+        low, high = max(0.0, best - span), min(vout_high, best + span)
+    if best <= vout_low or best >= vout_high:
+        raise FitError(f"the sense device's drain floor {best:.3g} V lies outside {vout_low} to {vout_high} V")
+    return best
+
+
+def clamped_copy(current, ratio, clamp, sharpness):
+    """Copy of the pass current as model/ldo.va writes it: current / ratio, clamped smoothly at clamp."""
+    raw = np.maximum(np.asarray(current, dtype=float), 0) / ratio
+    return raw / (1 + (raw / clamp) ** sharpness) ** (1 / sharpness)
+
+
+def fit_copy(pass_current, copy, low=50e-6, high=6e-3):
+    """Ratio, clamp and sharpness of the copy against the pass current, fitted on log current.
+
+    Only pass currents from low to high take part, the load range and the clamp beyond it. The
+    ratio comes first from the points whose copy lies under a tenth of the largest, where the clamp
+    does not act; the clamp and its sharpness then follow on a shrinking grid.
+    """
+    pass_current = np.asarray(pass_current, dtype=float)
+    copy = np.asarray(copy, dtype=float)
+    used = (pass_current >= low) & (pass_current <= high)
+    if used.sum() < 10:
+        raise FitError(f"only {used.sum()} points of the copy curve lie between {low} and {high} A")
+    order = np.argsort(pass_current[used])
+    pass_current, copy = pass_current[used][order], copy[used][order]
+    if np.any(copy <= 0):
+        raise FitError("the copy is not positive over the load range")
+    largest = float(copy.max())
+    linear = copy < 0.1 * largest
+    if linear.sum() < 3:
+        raise FitError("fewer than three points of the copy lie under a tenth of its clamp")
+    logged = np.log(copy)
+
+    def error(ratio, clamp, sharpness):
+        return float(np.sum((np.log(clamped_copy(pass_current, ratio, clamp, sharpness)) - logged) ** 2))
+
+    ratio = float(np.exp(np.mean(np.log(pass_current[linear] / copy[linear]))))
+    if pass_current[-1] / copy[-1] < 1.25 * ratio:
+        raise FitError("the copy does not reach a clamp over the load range")
+    clamp_range = (math.log(0.5 * largest), math.log(2 * largest))
+    sharpness_range = (1.0, 20.0)
+    ratio_range = (math.log(0.8 * ratio), math.log(1.25 * ratio))
+    best = None
+    for _ in range(6):
+        for log_ratio in np.linspace(*ratio_range, 11):
+            for log_clamp in np.linspace(*clamp_range, 21):
+                for sharpness in np.linspace(*sharpness_range, 21):
+                    value = error(math.exp(log_ratio), math.exp(log_clamp), sharpness)
+                    if best is None or value < best[0]:
+                        best = (value, log_ratio, log_clamp, sharpness)
+        _, log_ratio, log_clamp, sharpness = best
+        ratio_span = (ratio_range[1] - ratio_range[0]) / 5
+        clamp_span = (clamp_range[1] - clamp_range[0]) / 10
+        sharpness_span = (sharpness_range[1] - sharpness_range[0]) / 10
+        ratio_range = (log_ratio - ratio_span, log_ratio + ratio_span)
+        clamp_range = (log_clamp - clamp_span, log_clamp + clamp_span)
+        sharpness_range = (max(1.0, sharpness - sharpness_span), sharpness + sharpness_span)
+    _, log_ratio, log_clamp, sharpness = best
+    return {"copy_ratio": math.exp(log_ratio), "copy_clamp": math.exp(log_clamp), "copy_sharpness": float(sharpness)}
+
+
+def fit_share(current, part, used):
+    """Median share of part in current over the points used."""
+    current = np.asarray(current, dtype=float)[used]
+    part = np.asarray(part, dtype=float)[used]
+    if len(current) < 3:
+        raise FitError(f"only {len(current)} points to read a share from")
+    if np.any(current <= 0):
+        raise FitError("a current that the share is read against is not positive")
+    return float(np.median(part / current))
+
+
+def fit_switch(x, y, top):
+    """Edge and width of a sink that falls from top to nothing as x rises, in the tanh form of model/ldo.va.
+
+    The edge is where y crosses half of top, and the width comes from the crossings of a quarter and
+    three quarters, (x at 1/4 less x at 3/4) / (2 atanh 1/2). A switch sharper than the sweep's
+    step takes the step as its width, since the sweep cannot tell it narrower.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if top <= 0:
+        raise FitError(f"the sink's largest current {top} is not positive")
+    if not (y[0] > 0.9 * top and y[-1] < 0.1 * top):
+        raise FitError("the sink does not fall from its top to nothing across the sweep")
+    edge = zero_crossing(x, y - 0.5 * top)
+    quarter = zero_crossing(x, y - 0.25 * top)
+    three_quarters = zero_crossing(x, y - 0.75 * top)
+    step = float(np.max(np.abs(np.diff(x))))
+    width = max((quarter - three_quarters) / (2 * math.atanh(0.5)), step)
+    return edge, width
+
+
+def pair_gm(tail, slope, specific_current, thermal):
+    """gm of one side of the pair at half the tail, from weak to strong inversion, as model/ldo.va writes it."""
+    tail = np.asarray(tail, dtype=float)
+    inversion = 0.5 * tail / specific_current
+    return 0.5 * tail / (slope * thermal) * 2 / (1 + np.sqrt(1 + 4 * inversion))
+
+
+def fit_pair(tail, gm, thermal):
+    """Slope factor and specific current of the pair from its gm at several tails, fitted on log gm."""
+    tail = np.asarray(tail, dtype=float)
+    gm = np.asarray(gm, dtype=float)
+    if len(tail) < 3 or np.any(tail <= 0) or np.any(gm <= 0):
+        raise FitError("the pair's fit needs three or more positive tails and gm")
+    if float(tail.max()) < 4 * float(tail.min()):
+        raise FitError("the tails span less than a factor of 4, too little to fit the pair's inversion")
+    logged = np.log(gm)
+
+    def residual(log_specific):
+        shape = np.log(pair_gm(tail, 1.0, math.exp(log_specific), thermal))
+        log_inverse_slope = float(np.mean(logged - shape))
+        return float(np.sum((logged - shape - log_inverse_slope) ** 2)), log_inverse_slope
+
+    low, high = math.log(1e-3 * float(tail.min())), math.log(1e3 * float(tail.max()))
+    for _ in range(8):
+        grid = np.linspace(low, high, 41)
+        errors = [residual(value)[0] for value in grid]
+        best = float(grid[int(np.argmin(errors))])
+        span = (high - low) / 10
+        low, high = best - span, best + span
+    _, log_inverse_slope = residual(best)
+    return {"pair_slope": math.exp(-log_inverse_slope), "pair_specific_current": math.exp(best)}
+
+
+def fit_power_law(x, y, reference):
+    """y at x = reference and the exponent of y against x, a straight line in log against log."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 2 or np.any(x <= 0) or np.any(y <= 0):
+        raise FitError("a power law needs two or more positive points")
+    exponent, intercept = np.polyfit(np.log(x), np.log(y), 1)
+    return float(math.exp(intercept + exponent * math.log(reference))), float(exponent)
+
+
+def lag_from_rise(rise_time, share=START_SHARE):
     """Time constant of a first-order lag that reaches share of its final value in rise_time."""
     if rise_time <= 0:
         raise FitError(f"rise time {rise_time} is not positive")
     return rise_time / -math.log(1 - share)
+
+
+def share_at(time, lag):
+    """Share of its final value that a first-order lag of time constant lag reaches at time."""
+    if time <= 0 or lag <= 0:
+        raise FitError(f"time {time} and lag {lag} must both be positive")
+    return 1 - math.exp(-time / lag)
 
 
 def signed_error_pct(model, transistors):

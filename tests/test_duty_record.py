@@ -43,7 +43,7 @@ def settling(time, start, final, tau=TAU):
 
 
 def cycles(count, tau=TAU, final=1.21, timing=duty.TIMING):
-    """en, the output and the supply current of count cycles on a 10 ns grid."""
+    """en, the output and the supply current of count cycles on a 10 ns grid; the output falls 0.1 us after en."""
     starts = duty.cycle_starts(count, timing)
     time = np.arange(0, starts[-1] + timing["period"] + 1e-9, 10e-9)
     en = np.zeros_like(time)
@@ -55,8 +55,14 @@ def cycles(count, tau=TAU, final=1.21, timing=duty.TIMING):
         awake = (time >= rise) & (time < fall)
         en[awake] = 1.8
         supply[awake] = 1e-3
-        vout[awake] = settling(time[awake], rise, final, tau)
+        held = (time >= rise) & (time < fall + 0.1e-6)
+        vout[held] = settling(time[held], rise, final, tau)
     return time, en, vout, supply
+
+
+def with_bump(time, vout, start, height, width=1e-6):
+    """The output with a triangle of height added from start, as a load step leaves it."""
+    return vout + height * np.clip(1 - np.abs(time - start - width / 2) / (width / 2), 0, None)
 
 
 def test_wake_of_an_exponential_is_its_time_constant_times_ln_50():
@@ -142,8 +148,105 @@ def test_failures_list_every_slow_wake_missing_wake_and_large_error():
     assert kinds == [(0, "no regulated wake"), (1, "wake over 5 us"), (1, "settled error over 50 mV")]
 
     # within both limits nothing fails
-    measured = {"wake": [4.99e-6], "error": [0.0499]}
+    span = {"entry": 1.5e-6, "lowest": 1.15, "highest": 1.25, "exit": None}
+    measured = {"wake": [4.99e-6], "error": [0.0499], "span": [span]}
     assert duty.failures_of("high_speed", measured) == []
+
+
+def test_regulated_span_of_a_settling_output():
+    # 1.21 V through 0.5 us enters 1.15 V at 0.5 us ln(1.21 / 0.06) and never leaves
+    time = np.arange(0, 40e-6, 10e-9)
+    span = duty.regulated_span(time, settling(time, 5e-6, 1.21), 5e-6, 30e-6)
+    assert span["entry"] - 5e-6 == pytest.approx(TAU * math.log(1.21 / 0.06), rel=0.002)
+    assert span["exit"] is None
+    assert span["lowest"] == pytest.approx(1.15, abs=0.002)
+    assert span["highest"] == pytest.approx(1.21, abs=1e-6)
+
+
+@pytest.mark.parametrize("height, edge", [(0.09, 1.25), (-0.09, 1.15)])
+def test_regulated_span_that_leaves_above_or_below(height, edge):
+    # a 1 us triangle of 90 mV from 15 us crosses its edge 0.5 us (0.05 / 0.09) after it starts
+    time = np.arange(0, 40e-6, 10e-9)
+    vout = with_bump(time, settling(time, 5e-6, 1.2), 15e-6, height)
+    span = duty.regulated_span(time, vout, 5e-6, 30e-6)
+    assert span["exit"] == pytest.approx(15e-6 + 0.5e-6 * 0.05 / 0.09, abs=2e-9)
+    assert (span["highest"] if height > 0 else span["lowest"]) == pytest.approx(1.2 + height, abs=1e-4)
+    assert edge in duty.REGULATED
+
+
+def test_regulated_span_counts_an_overshoot_of_the_wake():
+    # up to 1.3 V at 1 us: it enters at 1.15 V on the way up and leaves at 1.25 V
+    time = np.arange(0, 20e-6, 10e-9)
+    vout = np.interp(time, [0, 1e-6, 3e-6, 20e-6], [0, 1.3, 1.2, 1.2])
+    span = duty.regulated_span(time, vout, 0, 15e-6)
+    assert span["entry"] == pytest.approx(1e-6 * 1.15 / 1.3, abs=2e-9)
+    assert span["exit"] == pytest.approx(1e-6 * 1.25 / 1.3, abs=2e-9)
+    assert span["highest"] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_regulated_span_from_above_enters_at_the_upper_edge():
+    time = np.arange(0, 20e-6, 10e-9)
+    vout = np.interp(time, [0, 2e-6, 20e-6], [1.3, 1.2, 1.2])
+    span = duty.regulated_span(time, vout, 0, 15e-6)
+    assert span["entry"] == pytest.approx(1e-6, abs=2e-9)
+    assert span["exit"] is None
+    assert span["highest"] == pytest.approx(1.25, abs=0.001)
+
+
+def test_cycle_that_leaves_the_band_once_is_a_failure_with_its_figures():
+    # cycle 1 rises to 1.30 V at 40 us after en, inside its on-phase but outside the old windows
+    time, en, vout, supply = cycles(3)
+    rise = duty.cycle_starts(3)[1] + duty.TIMING["load_lead"]
+    vout = with_bump(time, vout, rise + 40e-6, 0.09)
+    measured = duty.measure_set(time, en, vout, supply, 1.8, duty.SETS["high_speed"], 3)
+    failures = duty.failures_of("high_speed", measured)
+    assert [(failure["cycle"], failure["kind"]) for failure in failures] == [(1, "left 1.15 to 1.25 V after the wake")]
+    assert failures[0]["highest_v"] == pytest.approx(1.30, abs=1e-3)
+    assert failures[0]["left_at_us"] == pytest.approx(40 + 0.5 * 0.04 / 0.09, abs=0.01)
+
+    # its settled error and wake, read in their windows, do not see it
+    assert measured["error"][1] == pytest.approx(0.01, rel=0.01)
+    assert measured["wake"][1] == pytest.approx(WAKE, rel=0.005)
+
+
+def test_cycles_that_never_enter_the_band_fail_every_one():
+    time, en, vout, supply = cycles(2, final=1.1)
+    measured = duty.measure_set(time, en, vout, supply, 1.8, duty.SETS["high_speed"], 2)
+    failures = duty.failures_of("high_speed", measured)
+    never = [failure for failure in failures if failure["kind"] == "never within 1.15 to 1.25 V while en is high"]
+    assert [failure["cycle"] for failure in never] == [0, 1]
+    assert never[0]["highest_v"] == pytest.approx(1.1, abs=1e-4)
+    assert never[0]["lowest_v"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_band_failures_stay_in_the_record(tmp_path, monkeypatch):
+    folder = tmp_path / "model" / "tt"
+    (folder / "osdi").mkdir(parents=True)
+    for name in ("header.spice", "ldo_model.spice", "osdi/ldo.osdi"):
+        (folder / name).write_text("")
+    (folder / "model_parameters.json").write_text(json.dumps({"corner": "tt", "parameters": {"pass_k": 10.0}}))
+    monkeypatch.setattr(duty, "MODEL_RUNS", tmp_path / "model")
+
+    def leaving_set(files, name, settings, folder, count, timing=duty.TIMING):
+        time, en, vout, supply = cycles(count)
+        rise = duty.cycle_starts(count)[0] + duty.TIMING["load_lead"]
+        vout = with_bump(time, vout, rise + 40e-6, 0.09)
+        measured = duty.measure_set(time, en, vout, supply, 1.8, settings, count)
+        measured.update({"seconds": 1.0, "points": len(time), "supply_volts": 1.8})
+        return measured
+    monkeypatch.setattr(duty, "run_set", leaving_set)
+
+    record = duty.record_corner("tt", 2, tmp_path / "work", tmp_path / "record")
+    assert record["failure_count"] == 2
+    assert [(failure["set"], failure["cycle"]) for failure in record["failures"]] == [("high_speed", 0), ("low_power", 0)]
+    assert record["sets"]["high_speed"]["highest_after_wake_v"]["max"] == pytest.approx(1.30, abs=1e-3)
+    written = json.loads((tmp_path / "record" / "tt.json").read_text())
+    assert written["failures"][0]["highest_v"] == pytest.approx(1.30, abs=1e-3)
+    text = (tmp_path / "record" / "tt.md").read_text()
+    assert "Failures: 2." in text
+    line = next(line for line in text.splitlines() if line.startswith("- high_speed, cycle 0:"))
+    assert line.startswith("- high_speed, cycle 0: left 1.15 to 1.25 V after the wake (left_at_us 40.2")
+    assert line.endswith("highest_v 1.3)")
 
 
 def test_raw_file_of_ngspice_is_read():
@@ -217,6 +320,12 @@ def test_set_run_measures_the_raw_file(tmp_path, monkeypatch):
     # the falling edge's last 5 ns, from 0.5 mA down, add 1.25 pC to the 18 us of sleep
     assert measured["supply_asleep"] == pytest.approx(1e-6 + 1.25e-12 / 17.995e-6, rel=0.002)
     assert not (tmp_path / duty.RAW_FILE).exists()
+
+
+def test_set_run_with_a_garbled_log_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(duty.ngspice, "run", fake_ngspice("garbled.log"))
+    with pytest.raises(ngspice.OutputError, match="garbled"):
+        duty.run_set(CASE_FILES, "high_speed", CASE_SETTINGS, tmp_path, 2, CASE_TIMING)
 
 
 def test_set_run_without_raw_file_or_end_marker_raises(tmp_path, monkeypatch):

@@ -1,4 +1,4 @@
-pass device current against gate drive, its gate capacitances and the divider
+pass device current against gate drive, its gate capacitances, and the divider with its capacitances
 
 * the gate is swept from gnd to the supply while the output is held
 vsupply vin 0 {vdd}
@@ -6,6 +6,7 @@ vgate gate 0 {vdd}
 voutput vout 0 1.2
 xpass vin 0 gate vout fb ldo_pass
 .csparam supply_volts = {vdd}
+.csparam divider_frequency = {divider_frequency}
 
 .control
 save v(gate) i(vsupply) i(vgate) i(voutput) v(fb)
@@ -39,6 +40,13 @@ op
 let divider_current = -i(voutput)
 let divider_ratio = v(fb) / 1.2
 print divider_current divider_ratio
+
+* fb's response to vout, which gives the capacitance across the upper unit and that at fb
+alter voutput ac = 1
+ac lin 1 $&divider_frequency $&divider_frequency
+let feedback_real = real(v(fb))
+let feedback_imag = imag(v(fb))
+print feedback_real feedback_imag
 echo end_of_figures = 1
 .endc
 .end

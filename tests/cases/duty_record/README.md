@@ -10,4 +10,5 @@ always. The tests cut, rename and corrupt copies of its duty.raw for the garbled
 |---|---|
 | good.log | the figures of a run that wrote duty.raw from good.sp |
 | truncated.log | OutputError, cut before the end marker |
+| garbled.log | OutputError, a letter in the digits of the point count |
 | aborted.log | a recorded simulation failure, the transient's timestep too small |
