@@ -29,7 +29,7 @@ STEP_WINDOW_US = (28, 38)
 CAPTION_CHARACTERS = 118
 
 # loop gain cases: corner, load in mA and mode (1 high speed, 0 low power)
-LOOP_CASES = [("ff_hot", 0.5, 1), ("ff_hot", 2.0, 1), ("ss_cold", 0.0, 0), ("ss_cold", 0.1, 0), ("ss_cold", 0.5, 0)]
+LOOP_CASES = [("ff_hot", 0.1, 1), ("ff_hot", 0.5, 1), ("ff_hot", 2.0, 1), ("ss_cold", 0.0, 0), ("ss_cold", 0.1, 0), ("ss_cold", 0.5, 0)]
 
 # a regulation point that still moves by more than this is not settled
 DRIFT_LIMIT_MV = 0.1
@@ -175,31 +175,36 @@ def finish(figure, path, title, run):
 
 
 def prepare_wake(signoff_folder):
-    folder = run_folder(signoff_folder, "wake", "tt", "wake")
+    folders = []
     vectors = ["v(en)", "v(xdut.gate)", "v(vout)", "i(vsupply)"]
-    deck = with_output(prepared_deck(signoff_folder, "wake", "tt"), vectors, ["wrdata wake.txt " + " ".join(vectors)])
-    (folder / "run.sp").write_text(deck)
-    return folder
+    for corner in CORNERS:
+        folder = run_folder(signoff_folder, "wake", corner, "wake")
+        deck = with_output(prepared_deck(signoff_folder, "wake", corner), vectors, ["wrdata wake.txt " + " ".join(vectors)])
+        (folder / "run.sp").write_text(deck)
+        folders.append(folder)
+    return folders
 
 
-def plot_wake(folder, run):
-    data = read_columns(folder / "wake.txt", ["time", "v(en)", "v(xdut.gate)", "v(vout)", "i(vsupply)"])
-    wake_us = printed(folder / "run.log", "wake_us")
-    inrush_ma = printed(folder / "run.log", "inrush_ma")
-    time_us = 1e6 * data["time"]
-
+def plot_wake(folders, run):
     figure, (voltages, current) = blank_figure(2, [3, 2])
-    voltages.plot(time_us, data["v(en)"], label="en", color="0.5")
-    voltages.plot(time_us, data["v(xdut.gate)"], label="pass gate", color="tab:orange")
-    voltages.plot(time_us, data["v(vout)"], label="vout", color="tab:blue")
-    voltages.set_ylabel("V")
-    voltages.legend(loc="center left", bbox_to_anchor=(0.15, 0.5), frameon=False)
-    current.plot(time_us, -1e3 * data["i(vsupply)"], color="tab:red")
+    for corner, folder in zip(CORNERS, folders):
+        data = read_columns(folder / "wake.txt", ["time", "v(en)", "v(xdut.gate)", "v(vout)", "i(vsupply)"])
+        wake_us = printed(folder / "run.log", "wake_us")
+        inrush_ma = printed(folder / "run.log", "inrush_ma")
+        time_us = 1e6 * data["time"]
+        colour = COLOURS[corner]
+        if corner == CORNERS[0]:
+            voltages.plot(time_us, data["v(en)"], label="en at tt", color="0.5")
+        voltages.plot(time_us, data["v(vout)"], color=colour, label=f"vout, {corner}: {wake_us:.2f} us")
+        voltages.plot(time_us, data["v(xdut.gate)"], color=colour, linestyle="--", linewidth=0.8)
+        current.plot(time_us, -1e3 * data["i(vsupply)"], color=colour, label=f"{corner}: {inrush_ma:.2f} mA")
+    voltages.set_ylabel("V (gate dashed)")
+    voltages.legend(loc="center left", bbox_to_anchor=(0.45, 0.35), frameon=False)
     current.set_ylabel("supply current (mA)")
     current.set_xlabel("time (us)")
     current.set_xlim(0, 15)
-    title = f"Wake-up in high speed into 600 ohm at tt: {wake_us:.2f} us to 2 %, inrush {inrush_ma:.2f} mA"
-    finish(figure, "doc/curve_wake.png", title, run)
+    current.legend(loc="upper right", frameon=False)
+    finish(figure, "doc/curve_wake.png", "Wake-up in high speed into 600 ohm: wake time to 2 % and inrush at each corner", run)
 
 
 def prepare_load_step(signoff_folder):
@@ -424,7 +429,7 @@ def main():
     SCRATCH.mkdir(parents=True, exist_ok=True)
 
     # runs of the sign-off tool
-    wake_signoff, wake_run = signoff_sim("wake", ["tt"])
+    wake_signoff, wake_run = signoff_sim("wake", CORNERS)
     step_signoff, step_run = signoff_sim("load_step", CORNERS)
     stability_signoff, stability_run = signoff_sim("stability", sorted({corner for corner, _, _ in LOOP_CASES}))
     psrr_signoff, psrr_run = signoff_sim("psrr", CORNERS)
@@ -439,7 +444,7 @@ def main():
     model = prepare_model(model_signoff)
 
     # the long regulation transients first
-    simulate_all(regulation + load_step + [wake] + list(model.values()) + loop_gain + psrr)
+    simulate_all(regulation + load_step + wake + list(model.values()) + loop_gain + psrr)
 
     # curves
     plot_wake(wake, wake_run)
