@@ -320,3 +320,55 @@ Plot names in ngspice expressions
 
 Tian's formula needs vectors of two ac runs. Written as `$first.current_one`, ngspice read a
 variable named `first.current_one` and failed. Braces, `{$first}.current_one`, name the plot.
+
+Copy ratio near ground
+----------------------
+
+Below about 0.9 V of output the tail copy's cascode cannot follow vout down, because its bias diode
+from vout runs out of headroom, and it holds the sense drain near 0.93 V at tt. The sense device
+then sees less drain voltage than the pass device, and the copy reads about 1/190 of the pass
+current instead of 1/118. In a wake-up from 0 V the gate boost therefore lets go near 0.75 mA of pass
+current, not at the 0.4 mA that the level comparison sets in regulation. The wake budget holds with
+it (4.07 us at ss_cold on the extracted loop), and the model fits that floor from a second copy curve
+at 0.1 V of output.
+
+Release of the gate boost
+-------------------------
+
+After the boost lets go, the ramp's pass current sits near the release level, and the level node
+climbs back to 0.3 to 0.6 V. At ss_cold the boost catches once more before the ramp carries the copy
+past the release for good. The second catch shortens the wake-up and adds nothing to the inrush (2.92
+mA at ss_cold), so it was left as it is. The model reproduces it only in part and wakes 7 to 12 %
+later than the transistors.
+
+Timing of the boost in the model's fit
+--------------------------------------
+
+The boost's sink steps on within about 50 ns once the bias runs and then creeps up with the bias.
+Its turn-on timed at 90 % of its current read 0.84 us at ss_cold where the step takes 0.33 us, so the
+fit times it at half its current.
+
+Pass-device fit at -40 C
+------------------------
+
+At ss and -40 C the pass device's current with its gate near vin sits on the simulator's rounding, in
+plateaus of 0.5 pA, and the drain-dependence fit diverged on them. The fit reads only currents of
+5 uA and more.
+
+Dummies of the redrawn mode mirror
+----------------------------------
+
+In the first redraw the bars that short the right-hand dummies started 0.29 um past the third
+stripe, so those dummies were left floating and LVS counted 23 devices against 12. The bars now
+start at the stripe. LVS drops a dummy only when its drain, gate and source share one net, so the
+diode's grounded dummy beside its drain (gate on gnd, source and drain on iref) is a device of the
+schematic, M12.
+
+Miller capacitor with a partial last row
+----------------------------------------
+
+The kit's MIM generator joins the top plates only inside one array, so with Cc in rows of 5, 5 and 4
+the units of the last row floated (LVS counted 5 capacitors against 1) and their metal4 failed
+met4.5b. Metal4 joins down each column tie every unit. Joins across the full column width added
+12.5 fF of the metal4 over metal3 coupling that Magic extracts from gate to vout, and 2 um wide
+joins brought the wiring back to the earlier figure.

@@ -19,7 +19,7 @@ T {sum and outputs} 1460 -300 0 0 0.3 0.3 {}
 T {M11: sum device, W L 4 um2, small gate load on g for a fast start} 1460 -270 0 0 0.2 0.2 {}
 T {M12: diode level shift, s sits a Vgs above g for the headroom of M8 at 1.6 V} 1460 -250 0 0 0.2 0.2 {}
 T {M13: 0.44 of M1, the PTAT part of the sum, ratio set for flatness} 1460 -230 0 0 0.2 0.2 {}
-T {M14, M15, M30, M31: 1:1 with M11, 1 uA each into iamp, ilim, iboost and icopy} 1460 -210 0 0 0.2 0.2 {}
+T {M14, M30, M31: 1:1 with M11, 1 uA each into iamp, iboost and icopy} 1460 -210 0 0 0.2 0.2 {}
 T {shutdown} -40 560 0 0 0.3 0.3 {}
 T {M16, M17: en low, PMOS gates to vin} -40 590 0 0 0.2 0.2 {}
 T {M18, M19: en low, core and follower gates to gnd} -40 610 0 0 0.2 0.2 {}
@@ -34,6 +34,13 @@ T {M26: quarter copy of the output pulls hold to vin} 1960 590 0 0 0.2 0.2 {}
 T {M27, M28: hold low while ks says the core is off, and while en is low} 1960 610 0 0 0.2 0.2 {}
 T {M29: 1/16 of M1, hold low until the outputs carry current} 1960 630 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 1140 0 0 0.2 0.2 {}
+T {ilim} 2560 -300 0 0 0.3 0.3 {}
+T {its own sum of a CTAT and a PTAT part, so that the trip does not carry the mismatch of M11} 2560 -270 0 0 0.2 0.2 {}
+T {M32: copy of M8, holds the Vgs of M7 across R10 to R17, the CTAT part} 2560 -250 0 0 0.2 0.2 {}
+T {M33: a quarter of M1, the PTAT part, small since the core's mismatch rides on it} 2560 -230 0 0 0.2 0.2 {}
+T {M34: level shift as M12; M35: sum device, three units of W 8 L 4} 2560 -210 0 0 0.2 0.2 {}
+T {M15: four units of M35, about 1.05 uA into ilim} 2560 -190 0 0 0.2 0.2 {}
+T {M36: en low, the sum's gate to vin} 2560 -170 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vin}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=en}
@@ -326,10 +333,10 @@ C {lab_pin.sym} 1720 0 0 1 {name=l71 lab=vin}
 C {lab_pin.sym} 1680 0 0 0 {name=l72 lab=g}
 C {lab_pin.sym} 1720 30 0 1 {name=l73 lab=iamp}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M15
-W=4
-L=1
+W=8
+L=4
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -341,7 +348,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1920 -30 0 1 {name=l74 lab=vin}
 C {lab_pin.sym} 1920 0 0 1 {name=l75 lab=vin}
-C {lab_pin.sym} 1880 0 0 0 {name=l76 lab=g}
+C {lab_pin.sym} 1880 0 0 0 {name=l76 lab=ilim_gate}
 C {lab_pin.sym} 1920 30 0 1 {name=l77 lab=ilim}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M30
 W=4
@@ -701,3 +708,185 @@ C {parax_cap.sym} 1320 1210 0 0 {name=C24 gnd=gnd value=1f m=1}
 C {lab_pin.sym} 1320 1200 0 0 {name=l160 lab=nsw}
 C {parax_cap.sym} 1380 1210 0 0 {name=C25 gnd=gnd value=3f m=1}
 C {lab_pin.sym} 1380 1200 0 0 {name=l161 lab=hold}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=M35
+W=8
+L=4
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -30 0 1 {name=l401 lab=vin}
+C {lab_pin.sym} 2620 0 0 1 {name=l402 lab=vin}
+C {lab_pin.sym} 2580 0 0 0 {name=l403 lab=ilim_gate}
+C {lab_pin.sym} 2620 30 0 1 {name=l404 lab=ilim_sum}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M36
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -30 0 1 {name=l405 lab=vin}
+C {lab_pin.sym} 2820 0 0 1 {name=l406 lab=vin}
+C {lab_pin.sym} 2780 0 0 0 {name=l407 lab=en}
+C {lab_pin.sym} 2820 30 0 1 {name=l408 lab=ilim_gate}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=M34
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 170 0 1 {name=l409 lab=ilim_sum}
+C {lab_pin.sym} 2620 200 0 1 {name=l410 lab=gnd}
+C {lab_pin.sym} 2580 200 0 0 {name=l411 lab=ilim_sum}
+C {lab_pin.sym} 2620 230 0 1 {name=l412 lab=ilim_gate}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=M33
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 370 0 1 {name=l413 lab=ilim_gate}
+C {lab_pin.sym} 2620 400 0 1 {name=l414 lab=gnd}
+C {lab_pin.sym} 2580 400 0 0 {name=l415 lab=vgn}
+C {lab_pin.sym} 2620 430 0 1 {name=l416 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=M32
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 170 0 1 {name=l417 lab=ilim_sum}
+C {lab_pin.sym} 2820 200 0 1 {name=l418 lab=gnd}
+C {lab_pin.sym} 2780 200 0 0 {name=l419 lab=b}
+C {lab_pin.sym} 2820 230 0 1 {name=l420 lab=ilim_ctat}
+C {sky130_fd_pr/res_high_po.sym} 3000 400 0 0 {name=R10
+W=0.35
+L=92
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3000 370 0 0 {name=l421 lab=ilim_ctat}
+C {lab_pin.sym} 2980 400 0 0 {name=l422 lab=gnd}
+C {lab_pin.sym} 3000 430 0 0 {name=l423 lab=ilim_r1}
+C {sky130_fd_pr/res_high_po.sym} 3100 400 0 0 {name=R11
+W=0.35
+L=92
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3100 370 0 0 {name=l424 lab=ilim_r1}
+C {lab_pin.sym} 3080 400 0 0 {name=l425 lab=gnd}
+C {lab_pin.sym} 3100 430 0 0 {name=l426 lab=ilim_r2}
+C {sky130_fd_pr/res_high_po.sym} 3200 400 0 0 {name=R12
+W=0.35
+L=92
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3200 370 0 0 {name=l427 lab=ilim_r2}
+C {lab_pin.sym} 3180 400 0 0 {name=l428 lab=gnd}
+C {lab_pin.sym} 3200 430 0 0 {name=l429 lab=ilim_r3}
+C {sky130_fd_pr/res_high_po.sym} 3300 400 0 0 {name=R13
+W=0.35
+L=92
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3300 370 0 0 {name=l430 lab=ilim_r3}
+C {lab_pin.sym} 3280 400 0 0 {name=l431 lab=gnd}
+C {lab_pin.sym} 3300 430 0 0 {name=l432 lab=ilim_r4}
+C {sky130_fd_pr/res_high_po.sym} 3400 400 0 0 {name=R14
+W=0.35
+L=92
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3400 370 0 0 {name=l433 lab=ilim_r4}
+C {lab_pin.sym} 3380 400 0 0 {name=l434 lab=gnd}
+C {lab_pin.sym} 3400 430 0 0 {name=l435 lab=ilim_r5}
+C {sky130_fd_pr/res_high_po.sym} 3500 400 0 0 {name=R15
+W=0.35
+L=92
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3500 370 0 0 {name=l436 lab=ilim_r5}
+C {lab_pin.sym} 3480 400 0 0 {name=l437 lab=gnd}
+C {lab_pin.sym} 3500 430 0 0 {name=l438 lab=ilim_r6}
+C {sky130_fd_pr/res_high_po.sym} 3600 400 0 0 {name=R16
+W=0.35
+L=92
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3600 370 0 0 {name=l439 lab=ilim_r6}
+C {lab_pin.sym} 3580 400 0 0 {name=l440 lab=gnd}
+C {lab_pin.sym} 3600 430 0 0 {name=l441 lab=ilim_r7}
+C {sky130_fd_pr/res_high_po.sym} 3700 400 0 0 {name=R17
+W=0.35
+L=92
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3700 370 0 0 {name=l442 lab=ilim_r7}
+C {lab_pin.sym} 3680 400 0 0 {name=l443 lab=gnd}
+C {lab_pin.sym} 3700 430 0 0 {name=l444 lab=gnd}
+C {parax_cap.sym} 1560 1210 0 0 {name=C28 gnd=gnd value=5f m=1}
+C {lab_pin.sym} 1560 1200 0 0 {name=l445 lab=ilim_sum}
+C {parax_cap.sym} 1620 1210 0 0 {name=C29 gnd=gnd value=8f m=1}
+C {lab_pin.sym} 1620 1200 0 0 {name=l446 lab=ilim_gate}
+C {parax_cap.sym} 1680 1210 0 0 {name=C30 gnd=gnd value=5f m=1}
+C {lab_pin.sym} 1680 1200 0 0 {name=l447 lab=ilim_ctat}
+C {parax_cap.sym} 1740 1210 0 0 {name=C31 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 1740 1200 0 0 {name=l448 lab=ilim_r1}
+C {parax_cap.sym} 1800 1210 0 0 {name=C32 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 1800 1200 0 0 {name=l449 lab=ilim_r2}
+C {parax_cap.sym} 1860 1210 0 0 {name=C33 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 1860 1200 0 0 {name=l450 lab=ilim_r3}
+C {parax_cap.sym} 1920 1210 0 0 {name=C34 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 1920 1200 0 0 {name=l451 lab=ilim_r4}
+C {parax_cap.sym} 1980 1210 0 0 {name=C35 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 1980 1200 0 0 {name=l452 lab=ilim_r5}
+C {parax_cap.sym} 2040 1210 0 0 {name=C36 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 2040 1200 0 0 {name=l453 lab=ilim_r6}
+C {parax_cap.sym} 2100 1210 0 0 {name=C37 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 2100 1200 0 0 {name=l454 lab=ilim_r7}
