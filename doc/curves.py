@@ -316,7 +316,7 @@ def prepare_loop_gain(signoff_folder):
 
 def plot_loop_gain(folders, run):
     figure, (magnitude, phase) = blank_figure(2, [1, 1])
-    colours = {(0.5, 1): "tab:red", (2.0, 1): "tab:orange", (0.0, 0): "navy", (0.1, 0): "tab:blue", (0.5, 0): "tab:cyan"}
+    colours = {(0.1, 1): "tab:brown", (0.5, 1): "tab:red", (2.0, 1): "tab:orange", (0.0, 0): "navy", (0.1, 0): "tab:blue", (0.5, 0): "tab:cyan"}
     for corner, load, mode in LOOP_CASES:
         folder = next(folder for folder in folders if folder.name == corner)
         number, logged_margin = logged_cases(folder / "run.log")[(load, mode)]

@@ -372,3 +372,22 @@ the units of the last row floated (LVS counted 5 capacitors against 1) and their
 met4.5b. Metal4 joins down each column tie every unit. Joins across the full column width added
 12.5 fF of the metal4 over metal3 coupling that Magic extracts from gate to vout, and 2 um wide
 joins brought the wiring back to the earlier figure.
+
+Limiter's reference during wake-up
+----------------------------------
+
+The limiter's threshold now comes from its own sum of a CTAT and a PTAT current in the bias, with
+large devices for matching, and that sum reaches half its current 2.4 us after the amplifier's bias at
+tt. During that time the limiter reads any pass current as excess and pulls the gate up with up to
+31 uA against the gate boost's 22 uA, from 5.95 to 7.67 us in benches/wake.sp at tt (en at 5 us). The
+wake-up grew from 3.18 to 4.44 us at tt and from 2.40 to 3.15 us at ff_hot, and ss_cold stayed at
+4.07 us, so every corner still meets 5 us. A start-up path for the limiter's reference is the fix,
+and it is not built yet.
+
+Device list of the limiter
+--------------------------
+
+The limiter's first redraw took pfet_01v8_lvt for its cascode, for headroom at ss, -40 C and 1.6 V.
+The specification names pfet_01v8 and no low-threshold PMOS, so the cascode is pfet_01v8 in wells
+on its sources. Its trip then read 3.90, 3.44 and 4.55 mA at tt, ss_cold and ff_hot, with a sigma of
+2.8 to 3.4 % over 20 samples.

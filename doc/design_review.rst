@@ -193,3 +193,128 @@ mirror extracted (capacitance only) and the other cells schematic, unless anothe
      - The fault fails wake_time at every corner (settled output 0.14 mV at tt, 48 mV at ff_hot).
        Without it, 1.71 to 3.51 us.
 
+Review of the drawn and modelled regulator, and of the load-tracking tail
+--------------------------------------------------------------------------
+
+R4-1 to R4-10 come from a review of the drawn, extracted and modelled regulator, R5-1 to R5-5 from a
+review of the revision that replaced the fixed tail per mode by a floor and a copy of the pass
+current. Results come from ``signoff run signoff/ldo.toml`` (amplifier and mode mirror extracted,
+capacitance only, the other cells schematic) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 14 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
+   * - R4-1
+     - ff_hot, high speed, 0.5 mA: the L-C break at fb took the pair's gate capacitance off the
+       divider and read 47.9 degrees where the loop has 44.3; the sizing deck broke the loop the
+       same way.
+     - critical
+     - stability and the sizing deck read the loop gain by Tian's double injection at fb, checked
+       against a two-pole loop of known gain (tests/test_loop_gain.py). The tail is a floor plus a
+       copy of the pass current, sized jointly with the pass device and Cc.
+     - rows pm_high_speed, pm_low_power, pm_hs_light; runs/sizing; runs/crossings
+     - High speed 68.3 to 69.4 degrees, low power 56.2 to 60.5. At the crossing ss, -40 C, 1.6 V,
+       res low: 68.0 and 55.7 degrees.
+   * - R4-2
+     - The mode mirror's diode, alone on its diffusion, has another threshold through the kit's
+       stress parameters, which neither the schematic nor the extraction sees.
+     - major
+     - Every unit, the diode's included, is the middle finger of three with dummies.
+     - runs/mode_mirror_stress
+     - Tails move by under 0.1 % with the drawn sa and sb; the old drawing's by 35 to 54 %.
+   * - R4-3
+     - Magic counts metal4 over metal3 inside the MIM array, about 1 pF from gate to vout that
+       silicon lacks, and the note said this made the loop read conservatively.
+     - minor
+     - Design note corrected: it lowers fu but raises the margin. Run recorded without it.
+     - runs/mim_coupling
+     - Margins 0.7 to 1.1 degrees lower without the coupling (0.76 pF of 0.82 pF removed).
+   * - R4-4, R5-3
+     - The limiter's trip left 3.0 to 5.0 mA at the crossings (2.83 and 5.01 mA) and its
+       mismatch sigma of 6.5 to 8 % filled the window.
+     - major
+     - Sense device at 1/29.5 of the pass device, a trip sink on resistors, and the limiter's own
+       reference as a sum of a CTAT and a PTAT part. The crossings record lists rows held over
+       samples whose nominal figure leaves their limits.
+     - row trip_window_mismatch; runs/crossings
+     - Trip 3.30 to 4.87 mA over 20 samples at each corner, sigma 2.7 to 3.3 %. Nominal at the
+       crossings 3.23 to 4.84 mA. The wake-up grew by up to 1.3 us, since the new reference
+       starts late (design notes); 4.44 us at tt.
+   * - R4-5, R5-5
+     - ff, 85 C, 1.95 V: the 0.15 um pass device leaks more than the divider sinks, lifting low
+       power at no load to 1.258 V, and shutdown read 8 uA floating and 90 uA held at 0 V.
+     - major
+     - Pass device at 0.25 um (sizing run, length free from 0.18 um), its leakage at ff, 85 C,
+       1.95 V a constraint of the cost. shutdown reads the output floating and held at 0 V.
+     - stretch row shutdown_leakage; runs/crossings; runs/sizing
+     - Shutdown 0.005 to 0.010 uA. At ff, 85 C, 1.95 V, res high the settled output is 1.203 V.
+   * - R4-6
+     - High speed below 0.5 mA, which the mode rule allows: 21 degrees at 0.1 mA.
+     - major
+     - Copy of the pass current in the tail; row pm_hs_light; README and datasheet state each
+       mode's range and the mode rule.
+     - row pm_hs_light
+     - 58.5 to 61.8 degrees.
+   * - R4-7, R5-2
+     - Low power, 0 to 0.5 mA in 1 us: neither the copy nor a tail boost moves the gate in time.
+     - major
+     - The gate boost acts on the gate, not the tail; the slope path is the next step.
+     - rows lp_step_low, lp_step_high
+     - 1.008 V and 1.356 V at ff_hot, unmet and listed in signoff/pending.
+   * - R4-8
+     - The duty record looked only in windows and missed an output at 1.295 to 1.310 V on every
+       low-power cycle.
+     - major
+     - A cycle fails when the output leaves 1.15 to 1.25 V at any time between its wake and en
+       falling; failures stay in the record.
+     - tests/test_duty_record.py; runs/duty_record
+     - The low-power set fails its cycles on its 0.5 to 0.1 mA step (datasheet, Long duty
+       cycles).
+   * - R4-9
+     - The code that turns block runs into model parameters had no test.
+     - major
+     - Tests with canned block runs and known answers for every fitting step.
+     - tests/test_model_fit.py
+     - A doubled divider resistance, a doubled limit or a swapped offset sign each fails a test.
+   * - R4-10
+     - stability dropped a case without a 0 dB crossing silently, and its operating-point check
+       compared the bias current, which does not depend on mode.
+     - minor
+     - A case without a crossing voids its figure. The check compares each case's tail current,
+       read through the split tail port, with a settled staircase transient.
+     - stability
+     - Tail current of the ac operating points within 2.3 % of the transient's.
+   * - R5-1
+     - A boost that senses copies of the load mirror's currents never acts, since the copies are
+       equal in and out of regulation.
+     - critical
+     - ldo_gate_boost: its own bias, a pair with a built-in offset of about 90 mV at fb, and a
+       release on the copy's level; it sinks 22 uA from the gate. Its sink's gate on gnd is the
+       planted fault.
+     - rows wake_time and gate_boost_idle; fault gate_boost_sink_grounded
+     - Wake-up 3.15 to 4.44 us. In regulation the boost carries at most 0.31 nA. With the fault
+       the wake-up read 8.5, 13.1 and 5.4 us at tt, ss_cold and ff_hot in a scratch run, and the
+       faults check catches it.
+   * - R5-4
+     - High speed at 0.1 mA with a 6 uA floor: 38 to 39 degrees.
+     - major
+     - The sizing run chose a floor of one unit, 1.1 uA.
+     - row pm_hs_light
+     - 58.5 to 61.8 degrees.
+
+
+The same reading found smaller faults, each mended. The regulation bench read low power while the
+output still moved; it now reads a window only when its two halves agree within 0.2 mV, and its
+no-load window sits at 300 to 350 us. The model's mirror lag ran from t = 0 while its fit assumed a
+started bias; it now starts from the bias's 90 % point. The datasheet called the current held into
+150 ohm the current limit and gave the lowest tt reading as the typical output; it now names that
+current as the model's clamp and gives tt's own readings. The wake curve shows the three corners, and
+a curve lays the model over the transistors. The optimizer runs the five corners that bind, each with
+its reason in runs/sizing, and the corner it left out was rerun with the best individual.

@@ -44,6 +44,11 @@ def nominal_misses(rows, bench, corner, output):
     return misses
 
 
+def crossings():
+    with open(CONFIG, "rb") as file:
+        return [corner["name"] for corner in tomllib.load(file)["corner"]]
+
+
 def simulate(job):
     bench, corner = job
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", f"build/crossings/{corner}/{bench}"]

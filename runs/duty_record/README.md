@@ -29,10 +29,11 @@ Load changes have 1 us edges. The current loads fade out below 50 mV, as in the 
 sleeping output is not pulled below ground. The supply comes through 0.2 ohm, the 0.9 V reference
 through 10 kOhm, en and mode through 1 kOhm, and the output carries 1 nF of cap_mim_m3_1.
 
-The low-power set wakes in high speed, because in low power the 0.13 uA tail slews the 22 pF Miller
-capacitor, and the wake bench run with mode low takes about 350 us into 0.5 mA, with the transistors
-and the model alike. Its sequencer therefore lowers mode after the wake with 0.5 mA still drawn, as
-the mode pin requires, and then steps the load down.
+The low-power set wakes in high speed, because only the high-speed wake-up is specified, and in low
+power the floor of 0.13 uA slews the 18.6 pF Miller capacitor until the copy takes over (with the
+earlier fixed tail the wake bench took about 350 us into 0.5 mA with mode low). Its sequencer
+therefore lowers mode after the wake with 0.5 mA still drawn, as the mode pin requires, and then
+steps the load down.
 
 ## Measurements
 
@@ -41,6 +42,7 @@ the mode pin requires, and then steps the load down.
 | Wake time | from en crossing half the supply upwards to the output's last entry into 2 % of its settled value; the settled value is the output's average over the 5 us that end 1 us before the first change after the wake (24 to 29 us after en in high speed, 9 to 14 us in low power) | over 5 us |
 | No regulated wake | the settled value lies outside 1.15 to 1.25 V, or the output is outside the band at the end of that window; the wake time is recorded as null | always |
 | Settled error | the largest \|vout - 1.2 V\| over the 5 us that end 0.1 us before en falls | over 50 mV |
+| Band after the wake | the output's lowest and highest value from its wake to en falling | outside 1.15 to 1.25 V at any time |
 | Supply current | the supply's average over the on-phases (en rising to falling), over the sleeps (en falling to 2 us before the next rise) and over the whole record | |
 | Simulation failure | ngspice reports that the transient failed; the set keeps its message and no figures | always |
 
