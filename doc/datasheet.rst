@@ -287,7 +287,34 @@ every wake starts from 0 V. A cycle fails when the output leaves 1.15 to 1.25 V 
 its wake and en falling, and failing cycles stay in the record with their figures. Each record was
 made by ``make duty-record DUTY_CORNER=CORNER`` and comes from the model.
 
-DUTY_TABLE
+=============================  ===========  ===========  ===========
+Figure                         tt           ss_cold      ff_hot
+=============================  ===========  ===========  ===========
+Wake-up, high speed (us)       3.33 to      4.38 to      2.60 to
+                               3.41         4.48         2.63
+Wake-up, low-power set (us)    4.26 to      5.69 to      3.25 to
+                               4.32         5.83         3.31
+Output after the wake, high    1.154 to     1.172 to     1.156 to
+speed set (V)                  1.237        1.230        1.242
+Output after the wake, low     1.150 to     1.159 to     1.150 to
+power set (V)                  1.264        1.251        1.272
+Worst settled error (mV)       1.75         1.45         2.45
+Supply awake, high speed (uA)  1243         1213         1266
+Supply asleep (uA)             0.36         0.27         0.34
+Supply over the cycle, high    249          243          253
+speed (uA)
+Supply over the cycle, low     54.5         53.6         55.3
+power (uA)
+Failed cycles, high speed set  0            0            0
+Failed cycles, low-power set   1000         1000         1000
+=============================  ===========  ===========  ===========
+
+Every cycle of the low-power set fails, each the same way: 21 us after en, 1 us after its load steps
+from 0.5 to 0.1 mA inside low power, the output rises above 1.25 V (1.251 to 1.272 V), which is the
+lp_step failure of the transistors in the model. At ss_cold the same set also wakes in 5.69 to
+5.83 us, over the 5 us that the record applies to every wake; its wake is into a 0.5 mA current load,
+which the specification's 600 ohm wake does not cover. The high-speed set has no failure at any
+corner. The records come from the model, whose wake-up differs from the transistors' as said above.
 
 Not met
 -------

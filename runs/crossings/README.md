@@ -15,14 +15,14 @@ the misses below were read from them.
 | ff_hot_low_supply | ff | 85 C | 1.6 V | typical |
 | ff_hot_passives_high | ff | 85 C | 1.95 V | high |
 
-Of the 56 runs, five ended with a missed row, each of them listed in signoff/pending:
+misses.md, written by run.py from the same records, lists every row that a run printed as missed,
+and every row held over mismatch samples whose nominal figure (printed, since these runs take no
+samples) lies outside its limits. Of the 60 runs, four ended with a missed row: lp_step_low and
+lp_step_high at every crossing (1.003 to 1.042 V and 1.315 to 1.367 V), the 0.5 mA load steps with
+1 us edges inside low power, as at the sign-off corners and listed in signoff/pending.
 
-| Row | Corner | Figure | Cause |
-|---|---|---|---|
-| vout_high | ff_hot_passives_high, 1.95 V | 1.258 V | in low power at no load the pass device's leakage at 85 C exceeds the 6.3 uA that the divider draws with res high |
-| lp_step_low, lp_step_high | every crossing | 0.913 to 1.002 V, 1.362 to 1.451 V | 0.5 mA load steps with 1 us edges in low power, as at the sign-off corners |
-| shutdown_leakage (stretch) | ff_hot_low_supply, ff_hot_passives_high | 5.66 uA, 6.75 uA | the pass device's leakage at 85 C, as at the sign-off corners |
-
-Every other row was met at every crossing, among them phase margin in high speed from 47.3 degrees
-(ss_cold_passives_low), PSRR from 38.17 dB (ff_hot_passives_high), wake-up up to 2.86 us
-(ss_cold_passives_typical) and inrush up to 2.89 mA (ss_cold_passives_low).
+Every other row was met at every crossing. Among the closest: phase margin in low power from
+55.8 degrees and in high speed from 67.9 (ss_cold_passives_low), the wake-up up to 4.43 (ff_hot_passives_high) us, the lowest output
+through the handovers 1.161 (ff_hot_passives_high) V, and the limiter's nominal trip from 3.23 (ff_hot_passives_high) to 4.84 mA. The settled
+output in low power at no load at ff, 85 C, 1.95 V with res and cap high, which the earlier 0.15 um
+pass device lifted to 1.258 V, reads 1.203 V.
