@@ -392,36 +392,51 @@ def prepare_load_regulation(signoff_folder):
 
 
 def regulation_points(folder):
-    pattern = r"^point load_ma (\S+) mode (\S+) offset_mv (\S+) drift_mv (\S+)"
+    pattern = r"^point load_ma (\S+) mode (\S+) offset_mv (\S+) drift_mv (\S+) ground_ua (\S+)"
     points = [tuple(map(float, match)) for match in re.findall(pattern, (folder / "run.log").read_text(), re.MULTILINE)]
     expected = len(re.findall(r"^foreach point (.*)$", REGULATION_DECK.read_text(), re.MULTILINE)[0].split())
     if len(points) != expected:
         raise CurveFailed(f"{folder / 'run.log'} gives {len(points)} of {expected} regulation points")
-    for load, mode, offset, drift in points:
+    for load, mode, offset, drift, ground in points:
         if abs(drift) > DRIFT_LIMIT_MV:
             raise CurveFailed(f"{folder}: the point at {load:g} mA in mode {mode:g} still moves by {drift:g} mV")
     return points
 
 
-def plot_load_regulation(folders, run):
+def plot_against_load(folders, value):
+    """Each corner's settled points in both modes against load, with value(point) on the y axis."""
     figure, (axis,) = blank_figure()
     for corner, folder in zip(CORNERS, folders):
         points = regulation_points(folder)
         for mode, marker in ((0, "o"), (1, "s")):
-            loads = [load for load, point_mode, _, _ in points if point_mode == mode]
-            outputs = [1.2 + offset / 1000 for _, point_mode, offset, _ in points if point_mode == mode]
+            chosen = [point for point in points if point[1] == mode]
+            loads = np.array([point[0] for point in chosen])
+            values = np.array([value(point) for point in chosen])
             order = np.argsort(loads)
             label = corner if mode == 0 else None
-            axis.plot(np.array(loads)[order], np.array(outputs)[order], marker=marker, markersize=3, color=COLOURS[corner], label=label)
+            axis.plot(loads[order], values[order], marker=marker, markersize=3, color=COLOURS[corner], label=label)
     axis.axvline(0.5, color="0.5", linewidth=0.6, linestyle=":")
     axis.text(0.25, 0.93, "low power (circles)", transform=axis.get_xaxis_transform(), ha="center")
     axis.text(1.25, 0.93, "high speed (squares)", transform=axis.get_xaxis_transform(), ha="center")
-    axis.yaxis.set_major_formatter(FormatStrFormatter("%.4f"))
-    axis.set_ylabel("settled vout (V)")
     axis.set_xlabel("load (mA)")
     axis.set_xlim(-0.05, 2.05)
+    return figure, axis
+
+
+def plot_load_regulation(folders, run):
+    figure, axis = plot_against_load(folders, lambda point: 1.2 + point[2] / 1000)
+    axis.yaxis.set_major_formatter(FormatStrFormatter("%.4f"))
+    axis.set_ylabel("settled vout (V)")
     axis.legend(loc="upper right", frameon=False)
     finish(figure, "doc/curve_load_regulation.png", "Settled output against load", run)
+
+
+def plot_ground_current(folders, run):
+    figure, axis = plot_against_load(folders, lambda point: point[4])
+    axis.set_ylabel("ground current (uA)")
+    axis.set_ylim(bottom=0)
+    axis.legend(loc="center right", frameon=False)
+    finish(figure, "doc/curve_ground_current.png", "Ground current (supply less load) against load", run)
 
 
 def main():
@@ -453,6 +468,7 @@ def main():
     plot_psrr(psrr, psrr_run)
     regulation_run = f"{REGULATION_DECK} after the header of {step_run}"
     plot_load_regulation(regulation, regulation_run)
+    plot_ground_current(regulation, regulation_run)
     plot_model(model, model_run)
 
 

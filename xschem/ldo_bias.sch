@@ -41,6 +41,13 @@ T {M33: a quarter of M1, the PTAT part, small since the core's mismatch rides on
 T {M34: level shift as M12; M35: sum device, three units of W 8 L 4} 2560 -210 0 0 0.2 0.2 {}
 T {M15: four units of M35, about 1.05 uA into ilim} 2560 -190 0 0 0.2 0.2 {}
 T {M36: en low, the sum's gate to vin} 2560 -170 0 0 0.2 0.2 {}
+T {start of ilim by level} 4000 -300 0 0 0.3 0.3 {}
+T {M42: en low, ilim_sum to gnd, so that en rising finds the sum off} 4000 -270 0 0 0.2 0.2 {}
+T {M37: senses the sum, which rises above its Vt once M35 beats the CTAT part} 4000 -250 0 0 0.2 0.2 {}
+T {M38: a quarter of M3, lifts kick while the sum is low} 4000 -230 0 0 0.2 0.2 {}
+T {M40, M41: kick sink, eight times the W/L of M1 at a short length, pulls the} 4000 -210 0 0 0.2 0.2 {}
+T {224 um2 gate line of M35 and M15 down, so ilim is up within 0.5 us of en} 4000 -195 0 0 0.2 0.2 {}
+T {M39: en low, kick to gnd} 4000 -175 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vin}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=en}
@@ -890,3 +897,115 @@ C {parax_cap.sym} 2040 1210 0 0 {name=C36 gnd=gnd value=3f m=1}
 C {lab_pin.sym} 2040 1200 0 0 {name=l453 lab=ilim_r6}
 C {parax_cap.sym} 2100 1210 0 0 {name=C37 gnd=gnd value=3f m=1}
 C {lab_pin.sym} 2100 1200 0 0 {name=l454 lab=ilim_r7}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=M37
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 170 0 1 {name=l901 lab=kick}
+C {lab_pin.sym} 4020 200 0 1 {name=l902 lab=gnd}
+C {lab_pin.sym} 3980 200 0 0 {name=l903 lab=ilim_sum}
+C {lab_pin.sym} 4020 230 0 1 {name=l904 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=M38
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 -30 0 1 {name=l905 lab=vin}
+C {lab_pin.sym} 4020 0 0 1 {name=l906 lab=vin}
+C {lab_pin.sym} 3980 0 0 0 {name=l907 lab=vgp}
+C {lab_pin.sym} 4020 30 0 1 {name=l908 lab=kick}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=M39
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 370 0 1 {name=l909 lab=kick}
+C {lab_pin.sym} 4020 400 0 1 {name=l910 lab=gnd}
+C {lab_pin.sym} 3980 400 0 0 {name=l911 lab=enb}
+C {lab_pin.sym} 4020 430 0 1 {name=l912 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 200 0 0 {name=M40
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 170 0 1 {name=l913 lab=ilim_gate}
+C {lab_pin.sym} 4220 200 0 1 {name=l914 lab=gnd}
+C {lab_pin.sym} 4180 200 0 0 {name=l915 lab=kick}
+C {lab_pin.sym} 4220 230 0 1 {name=l916 lab=kick_source}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 400 0 0 {name=M41
+W=16
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 370 0 1 {name=l917 lab=kick_source}
+C {lab_pin.sym} 4220 400 0 1 {name=l918 lab=gnd}
+C {lab_pin.sym} 4180 400 0 0 {name=l919 lab=vgn}
+C {lab_pin.sym} 4220 430 0 1 {name=l920 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 600 0 0 {name=M42
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 570 0 1 {name=l921 lab=ilim_sum}
+C {lab_pin.sym} 4220 600 0 1 {name=l922 lab=gnd}
+C {lab_pin.sym} 4180 600 0 0 {name=l923 lab=enb}
+C {lab_pin.sym} 4220 630 0 1 {name=l924 lab=gnd}
+C {parax_cap.sym} 2160 1210 0 0 {name=C38 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 2160 1200 0 0 {name=l925 lab=kick}
+C {parax_cap.sym} 2220 1210 0 0 {name=C39 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 2220 1200 0 0 {name=l926 lab=kick_source}

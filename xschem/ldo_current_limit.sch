@@ -4,18 +4,34 @@ K {}
 V {}
 S {}
 E {}
-T {sense: M1, N_lim 29.5: W = W_pass / N_lim, L = L_pass, 16 fingers as wide as the pass device's} -40 -360 0 0 0.2 0.2 {}
-T {cascode: M2 is 130 units of M3, so the sense drain sits at vout at the trip} -40 -340 0 0 0.2 0.2 {}
+T {sense: M1, N_lim 29.5: W = W_pass / N_lim, L = L_pass, 16 fingers as wide as the pass device's, its gate on sense_gate} -40 -360 0 0 0.2 0.2 {}
+T {cascode: M2 is 128 units of M3, so the sense drain sits at vout at the trip} -40 -340 0 0 0.2 0.2 {}
 T {M2, M3: own wells on their sources, for the headroom of M6 at ss, -40 C and 1.6 V} -40 -320 0 0 0.2 0.2 {}
 T {M3: one unit from vout, at the current of M6} -40 -300 0 0 0.2 0.2 {}
 T {reference: M4 and M11 to M17, eight units of M5 in series on R1} 360 -360 0 0 0.2 0.2 {}
-T {trip sink: M5, 130 units on R2, 130 units of R3 in parallel} 360 -340 0 0 0.2 0.2 {}
+T {trip sink: M5, 84 units on R2, and the folding part M19, 44 units on R4} 360 -340 0 0 0.2 0.2 {}
 T {The stack runs eight times denser than M5, so R2 holds ilim R1 plus a PTAT dVgs that} 360 -320 0 0 0.2 0.2 {}
 T {balances the CTAT part of ilim over temperature.} 360 -305 0 0 0.2 0.2 {}
-T {trip: N_lim x 130 x ilim, about 3.9 mA at ilim 1.05 uA} 360 -285 0 0 0.2 0.2 {}
+T {trip: N_lim x 128 x ilim, about 3.8 mA at ilim 1.0 uA} 360 -285 0 0 0.2 0.2 {}
 T {M6 on R3: one unit of M5 and of R2, biases M3} 360 -265 0 0 0.2 0.2 {}
 T {excess diode and its copy: gain 1} 760 -360 0 0 0.2 0.2 {}
 T {pull-up mirror: gain 4, 1 uA at 0.25 uA of excess} 760 -340 0 0 0.2 0.2 {}
+T {foldback} 1760 -360 0 0 0.3 0.3 {}
+T {Below about 0.6 V at vout the cascode M20 starves M19, so the trip falls to 84/128 of its value.} 1760 -330 0 0 0.2 0.2 {}
+T {The sense drain cannot follow vout below the Vsg of M2, and the sense then reads 1/37 to 1/43,} 1760 -315 0 0 0.2 0.2 {}
+T {so a short would otherwise settle at 1.3 to 1.45 times the trip.} 1760 -300 0 0 0.2 0.2 {}
+T {M20: lvt, W 10 L 0.5, 44 uA at a Vgs low enough to hold the fold at the trip with vout at 1.2 V} 1760 -280 0 0 0.2 0.2 {}
+T {bound of the pull-up} 1760 -250 0 0 0.3 0.3 {}
+T {M18: one unit at the stack's gate without its resistor, 18 to 22 uA, so the pull-up stays} 1760 -220 0 0 0.2 0.2 {}
+T {under 90 uA and carries nothing while ilim is not up.} 1760 -205 0 0 0.2 0.2 {}
+T {sense enable} 2360 -360 0 0 0.3 0.3 {}
+T {M24: probe of one pass finger, 1/472; M25: five units of M35 hold its drain at vout} 2360 -330 0 0 0.2 0.2 {}
+T {M26 on R5: five units of M5, so probe_out rises above about 2.4 mA of pass current} 2360 -315 0 0 0.2 0.2 {}
+T {M35, M36 on R6: the probe's own cascode bias as M3 and M6, since the sense's turn-on kicks cascode_gate} 2360 -240 0 0 0.2 0.2 {}
+T {M31, M32: vout_low is high while vout is under the Vt of M31, in a short and on wake-up} 2360 -300 0 0 0.2 0.2 {}
+T {M27 to M30: NOR of probe_out and vout_low, then an inverter: enable} 2360 -285 0 0 0.2 0.2 {}
+T {M21, M22: transmission gate from gate to the sense's gate; M23 holds it at vin when off,} 2360 -270 0 0 0.2 0.2 {}
+T {so the sense carries nothing to ground below about 2.4 mA} 2360 -255 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 530 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=vin}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=gnd}
@@ -38,13 +54,13 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 -190 0 1 {name=l1 lab=vin}
 C {lab_pin.sym} 20 -160 0 1 {name=l2 lab=vin}
-C {lab_pin.sym} -20 -160 0 0 {name=l3 lab=gate}
+C {lab_pin.sym} -20 -160 0 0 {name=l3 lab=sense_gate}
 C {lab_pin.sym} 20 -130 0 1 {name=l4 lab=drain}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=M2
 W=4
 L=1
 nf=1
-mult=130
+mult=128
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -233,7 +249,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 -160 0 0 {name=M5
 W=2
 L=0.5
 nf=1
-mult=130
+mult=84
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -252,7 +268,7 @@ W=0.35
 L=174.6
 model=res_high_po
 spiceprefix=X
-mult=130}
+mult=84}
 C {lab_pin.sym} 1000 -70 0 0 {name=l52 lab=trip_source}
 C {lab_pin.sym} 980 -40 0 0 {name=l53 lab=gnd}
 C {lab_pin.sym} 1000 -10 0 0 {name=l54 lab=gnd}
@@ -318,7 +334,7 @@ spiceprefix=X
 C {lab_pin.sym} 1420 -70 0 1 {name=l66 lab=pull_gate}
 C {lab_pin.sym} 1420 -40 0 1 {name=l67 lab=gnd}
 C {lab_pin.sym} 1380 -40 0 0 {name=l68 lab=compare}
-C {lab_pin.sym} 1420 -10 0 1 {name=l69 lab=gnd}
+C {lab_pin.sym} 1420 -10 0 1 {name=l69 lab=pull_source}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 80 0 0 {name=M9
 W=2
 L=0.5
@@ -377,3 +393,398 @@ C {parax_cap.sym} 540 600 0 0 {name=C10 gnd=gnd value=8f m=1}
 C {lab_pin.sym} 540 590 0 0 {name=l87 lab=trip_source}
 C {parax_cap.sym} 600 600 0 0 {name=C11 gnd=gnd value=3f m=1}
 C {lab_pin.sym} 600 590 0 0 {name=l88 lab=bias_source}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -160 0 0 {name=M18
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -190 0 1 {name=l901 lab=pull_source}
+C {lab_pin.sym} 1820 -160 0 1 {name=l902 lab=gnd}
+C {lab_pin.sym} 1780 -160 0 0 {name=l903 lab=ilim}
+C {lab_pin.sym} 1820 -130 0 1 {name=l904 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 80 0 0 {name=M19
+W=2
+L=0.5
+nf=1
+mult=44
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 50 0 1 {name=l905 lab=fold_drain}
+C {lab_pin.sym} 1820 80 0 1 {name=l906 lab=gnd}
+C {lab_pin.sym} 1780 80 0 0 {name=l907 lab=ilim}
+C {lab_pin.sym} 1820 110 0 1 {name=l908 lab=fold_source}
+C {sky130_fd_pr/res_high_po.sym} 1800 300 0 0 {name=R4
+W=0.35
+L=174.6
+model=res_high_po
+spiceprefix=X
+mult=44}
+C {lab_pin.sym} 1800 270 0 0 {name=l909 lab=fold_source}
+C {lab_pin.sym} 1780 300 0 0 {name=l910 lab=gnd}
+C {lab_pin.sym} 1800 330 0 0 {name=l911 lab=gnd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -160 0 0 {name=M20
+W=10
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -190 0 1 {name=l912 lab=compare}
+C {lab_pin.sym} 2020 -160 0 1 {name=l913 lab=gnd}
+C {lab_pin.sym} 1980 -160 0 0 {name=l914 lab=vout}
+C {lab_pin.sym} 2020 -130 0 1 {name=l915 lab=fold_drain}
+C {parax_cap.sym} 660 600 0 0 {name=C12 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 660 590 0 0 {name=l916 lab=pull_source}
+C {parax_cap.sym} 720 600 0 0 {name=C13 gnd=gnd value=4f m=1}
+C {lab_pin.sym} 720 590 0 0 {name=l917 lab=fold_drain}
+C {parax_cap.sym} 780 600 0 0 {name=C14 gnd=gnd value=4f m=1}
+C {lab_pin.sym} 780 590 0 0 {name=l918 lab=fold_source}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -160 0 0 {name=M21
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -190 0 1 {name=l901 lab=gate}
+C {lab_pin.sym} 2420 -160 0 1 {name=l902 lab=vin}
+C {lab_pin.sym} 2380 -160 0 0 {name=l903 lab=enable_bar}
+C {lab_pin.sym} 2420 -130 0 1 {name=l904 lab=sense_gate}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 80 0 0 {name=M22
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 50 0 1 {name=l905 lab=sense_gate}
+C {lab_pin.sym} 2420 80 0 1 {name=l906 lab=gnd}
+C {lab_pin.sym} 2380 80 0 0 {name=l907 lab=enable}
+C {lab_pin.sym} 2420 110 0 1 {name=l908 lab=gate}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 320 0 0 {name=M23
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 290 0 1 {name=l909 lab=vin}
+C {lab_pin.sym} 2420 320 0 1 {name=l910 lab=vin}
+C {lab_pin.sym} 2380 320 0 0 {name=l911 lab=enable}
+C {lab_pin.sym} 2420 350 0 1 {name=l912 lab=sense_gate}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -160 0 0 {name=M24
+W=4.428
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -190 0 1 {name=l913 lab=vin}
+C {lab_pin.sym} 2820 -160 0 1 {name=l914 lab=vin}
+C {lab_pin.sym} 2780 -160 0 0 {name=l915 lab=gate}
+C {lab_pin.sym} 2820 -130 0 1 {name=l916 lab=probe_drain}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 80 0 0 {name=M25
+W=20
+L=1
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 50 0 1 {name=l917 lab=probe_drain}
+C {lab_pin.sym} 2820 80 0 1 {name=l918 lab=probe_drain}
+C {lab_pin.sym} 2780 80 0 0 {name=l919 lab=probe_cascode_gate}
+C {lab_pin.sym} 2820 110 0 1 {name=l920 lab=probe_out}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 320 0 0 {name=M26
+W=2
+L=0.5
+nf=1
+mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 290 0 1 {name=l921 lab=probe_out}
+C {lab_pin.sym} 2820 320 0 1 {name=l922 lab=gnd}
+C {lab_pin.sym} 2780 320 0 0 {name=l923 lab=ilim}
+C {lab_pin.sym} 2820 350 0 1 {name=l924 lab=probe_source}
+C {sky130_fd_pr/res_high_po.sym} 2800 560 0 0 {name=R5
+W=0.35
+L=174.6
+model=res_high_po
+spiceprefix=X
+mult=5}
+C {lab_pin.sym} 2800 530 0 0 {name=l925 lab=probe_source}
+C {lab_pin.sym} 2780 560 0 0 {name=l926 lab=gnd}
+C {lab_pin.sym} 2800 590 0 0 {name=l927 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -160 0 0 {name=M27
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 -190 0 1 {name=l928 lab=vin}
+C {lab_pin.sym} 3220 -160 0 1 {name=l929 lab=vin}
+C {lab_pin.sym} 3180 -160 0 0 {name=l930 lab=probe_out}
+C {lab_pin.sym} 3220 -130 0 1 {name=l931 lab=nor_mid}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 80 0 0 {name=M28
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 50 0 1 {name=l932 lab=nor_mid}
+C {lab_pin.sym} 3220 80 0 1 {name=l933 lab=vin}
+C {lab_pin.sym} 3180 80 0 0 {name=l934 lab=vout_low}
+C {lab_pin.sym} 3220 110 0 1 {name=l935 lab=enable_bar}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 320 0 0 {name=M29
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 290 0 1 {name=l936 lab=enable_bar}
+C {lab_pin.sym} 3220 320 0 1 {name=l937 lab=gnd}
+C {lab_pin.sym} 3180 320 0 0 {name=l938 lab=probe_out}
+C {lab_pin.sym} 3220 350 0 1 {name=l939 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 560 0 0 {name=M30
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 530 0 1 {name=l940 lab=enable_bar}
+C {lab_pin.sym} 3220 560 0 1 {name=l941 lab=gnd}
+C {lab_pin.sym} 3180 560 0 0 {name=l942 lab=vout_low}
+C {lab_pin.sym} 3220 590 0 1 {name=l943 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -160 0 0 {name=M33
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -190 0 1 {name=l944 lab=vin}
+C {lab_pin.sym} 3620 -160 0 1 {name=l945 lab=vin}
+C {lab_pin.sym} 3580 -160 0 0 {name=l946 lab=enable_bar}
+C {lab_pin.sym} 3620 -130 0 1 {name=l947 lab=enable}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 80 0 0 {name=M34
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 50 0 1 {name=l948 lab=enable}
+C {lab_pin.sym} 3620 80 0 1 {name=l949 lab=gnd}
+C {lab_pin.sym} 3580 80 0 0 {name=l950 lab=enable_bar}
+C {lab_pin.sym} 3620 110 0 1 {name=l951 lab=gnd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 320 0 0 {name=M31
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 290 0 1 {name=l952 lab=vout_low}
+C {lab_pin.sym} 3620 320 0 1 {name=l953 lab=gnd}
+C {lab_pin.sym} 3580 320 0 0 {name=l954 lab=vout}
+C {lab_pin.sym} 3620 350 0 1 {name=l955 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 560 0 0 {name=M32
+W=0.55
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 530 0 1 {name=l956 lab=vin}
+C {lab_pin.sym} 3620 560 0 1 {name=l957 lab=vin}
+C {lab_pin.sym} 3580 560 0 0 {name=l958 lab=gnd}
+C {lab_pin.sym} 3620 590 0 1 {name=l959 lab=vout_low}
+C {parax_cap.sym} 840 600 0 0 {name=C15 gnd=gnd value=8f m=1}
+C {lab_pin.sym} 840 590 0 0 {name=l960 lab=sense_gate}
+C {parax_cap.sym} 900 600 0 0 {name=C16 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 900 590 0 0 {name=l961 lab=probe_drain}
+C {parax_cap.sym} 960 600 0 0 {name=C17 gnd=gnd value=4f m=1}
+C {lab_pin.sym} 960 590 0 0 {name=l962 lab=probe_out}
+C {parax_cap.sym} 1020 600 0 0 {name=C18 gnd=gnd value=2f m=1}
+C {lab_pin.sym} 1020 590 0 0 {name=l963 lab=probe_source}
+C {parax_cap.sym} 1080 600 0 0 {name=C19 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 1080 590 0 0 {name=l964 lab=enable}
+C {parax_cap.sym} 1140 600 0 0 {name=C20 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 1140 590 0 0 {name=l965 lab=enable_bar}
+C {parax_cap.sym} 1200 600 0 0 {name=C21 gnd=gnd value=2f m=1}
+C {lab_pin.sym} 1200 590 0 0 {name=l966 lab=vout_low}
+C {parax_cap.sym} 1260 600 0 0 {name=C22 gnd=gnd value=1f m=1}
+C {lab_pin.sym} 1260 590 0 0 {name=l967 lab=nor_mid}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -160 0 0 {name=M35
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 -190 0 1 {name=l901 lab=vout}
+C {lab_pin.sym} 4020 -160 0 1 {name=l902 lab=vout}
+C {lab_pin.sym} 3980 -160 0 0 {name=l903 lab=probe_cascode_gate}
+C {lab_pin.sym} 4020 -130 0 1 {name=l904 lab=probe_cascode_gate}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 80 0 0 {name=M36
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 50 0 1 {name=l905 lab=probe_cascode_gate}
+C {lab_pin.sym} 4020 80 0 1 {name=l906 lab=gnd}
+C {lab_pin.sym} 3980 80 0 0 {name=l907 lab=ilim}
+C {lab_pin.sym} 4020 110 0 1 {name=l908 lab=probe_bias_source}
+C {sky130_fd_pr/res_high_po.sym} 4000 320 0 0 {name=R6
+W=0.35
+L=174.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4000 290 0 0 {name=l909 lab=probe_bias_source}
+C {lab_pin.sym} 3980 320 0 0 {name=l910 lab=gnd}
+C {lab_pin.sym} 4000 350 0 0 {name=l911 lab=gnd}
+C {parax_cap.sym} 1320 600 0 0 {name=C23 gnd=gnd value=3f m=1}
+C {lab_pin.sym} 1320 590 0 0 {name=l912 lab=probe_cascode_gate}
+C {parax_cap.sym} 1380 600 0 0 {name=C24 gnd=gnd value=2f m=1}
+C {lab_pin.sym} 1380 590 0 0 {name=l913 lab=probe_bias_source}

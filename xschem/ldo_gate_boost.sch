@@ -9,7 +9,7 @@ T {M3, M4: lvt pair at 1 uA, M3 sixteen units of M4, so fb must come within abou
 T {That built-in offset is 120 mV at the output, beyond every static error of the loop.} -40 -250 0 0 0.2 0.2 {}
 T {M5 to M10: mirrors of a symmetric OTA, so detect swings from rail to rail} -40 -230 0 0 0.2 0.2 {}
 T {release} 760 -300 0 0 0.3 0.3 {}
-T {M11, M12: 1 uA into level against a quarter of the tail copy, so level falls once the pass device carries about 0.4 mA} 760 -270 0 0 0.2 0.2 {}
+T {M11, M12: 3 uA into level against a quarter of the tail copy, so level falls once the pass device carries about 1.3 mA} 760 -270 0 0 0.2 0.2 {}
 T {M13, M14: long inverter, little crossing current while level moves} 760 -250 0 0 0.2 0.2 {}
 T {sink} 1360 -300 0 0 0.3 0.3 {}
 T {M15 to M20: on = NOR of detect, enb and conducting} 1360 -270 0 0 0.2 0.2 {}
@@ -240,9 +240,9 @@ C {lab_pin.sym} 780 200 0 0 {name=l46 lab=iboost}
 C {lab_pin.sym} 820 200 0 1 {name=l47 lab=gnd}
 C {lab_pin.sym} 820 230 0 1 {name=l48 lab=gnd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M12
-W=2
+W=6
 L=1
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -1,4 +1,4 @@
-settled output against load, high speed 0.5 to 2 mA, then low power 0.5 to 0 mA
+settled output and ground current against load, high speed 0.5 to 2 mA, then low power 0.5 to 0 mA
 
 .include spice/ldo.spice
 
@@ -27,7 +27,7 @@ vload load_setting 0 pwl(0 0.5 30u 0.5 31u 0.75 50u 0.75 51u 1 70u 1 71u 1.25 90
 xdut vin 0 vref en mode vout ldo
 
 .control
-save v(vout) v(load_setting)
+save v(vout) v(load_setting) i(vsupply)
 tran 50n 1700u
 
 * points: load in mA, mode, end of the hold in us and the averaging window in us
@@ -38,7 +38,9 @@ compose window_table values 5 5 5 5 5 5 5 20 20 20 20 20 20 20
 
 * The settled value is the output's average over the last window of each hold, and the drift is
 * that average less the one of the window before it, so a point still moving shows a drift. The
-* output is printed as its offset from 1.2 V, since echo keeps six digits.
+* output is printed as its offset from 1.2 V, since echo keeps six digits. The ground current is
+* the supply current less the load's over the same window.
+let ground_current = -i(vsupply) - 1m * v(load_setting) * tanh(v(vout) / 0.02)
 foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   let load_ma = load_table[$point]
   let mode_flag = mode_table[$point]
@@ -49,7 +51,9 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   meas tran earlier avg v(vout) from=$&earlier_start to=$&read_start
   let offset_mv = 1000 * (settled - 1.2)
   let drift_mv = 1000 * (settled - earlier)
-  echo point load_ma $&load_ma mode $&mode_flag offset_mv $&offset_mv drift_mv $&drift_mv
+  meas tran ground avg ground_current from=$&read_start to=$&read_end
+  let ground_ua = 1e6 * ground
+  echo point load_ma $&load_ma mode $&mode_flag offset_mv $&offset_mv drift_mv $&drift_mv ground_ua $&ground_ua
 end
 .endc
 .end
