@@ -26,6 +26,9 @@ MID_LOAD = {"high": 1.25e-3, "low": 0.25e-3}
 TOP_LOAD = {"high": 2e-3, "low": 0.5e-3}
 LIMIT_LOAD_OHMS = 150
 
+# the loads of the limit deck's table of held outputs, in its order
+FOLDBACK_LOADS = (250, 150, 75, 25)
+
 # the amplifier's three points in each mode: the floor alone, then with the copy of the middle and the top load
 AMPLIFIER_POINTS = (0, 1, 2)
 REFERENCE_POINT = ("high", 1)
@@ -306,6 +309,46 @@ def characterise_limit(corner, tail, divider_resistance):
     return load * (1 + LIMIT_LOAD_OHMS / divider_resistance)
 
 
+def characterise_foldback(corner, current_limit, divider_resistance):
+    """How the current that the limiter holds moves with the output, from the limit deck's table of held
+    outputs at four loads, which its run in characterise_limit leaves behind."""
+    load, held, held_before = read_pairs(corner["folder"] / "limit" / "limit_foldback", 2, least_rows=len(FOLDBACK_LOADS))
+    if tuple(load) != FOLDBACK_LOADS:
+        raise BenchError(f"the limit deck's table holds the loads {list(load)}, not {list(FOLDBACK_LOADS)}")
+    if np.any(held <= 0):
+        raise BenchError("the limit deck's table holds an output that is not positive")
+    drift = np.abs(held / held_before - 1)
+    if np.any(drift > 0.01):
+        worst = int(np.argmax(drift))
+        raise BenchError(f"the limited output at {FOLDBACK_LOADS[worst]} ohm still moves by "
+                         f"{100 * drift[worst]:.1f} % in its last 4 us")
+
+    # the pass device carries the load and the divider
+    currents = held / load + held / divider_resistance
+    anchor = FOLDBACK_LOADS.index(LIMIT_LOAD_OHMS)
+    if abs(currents[anchor] / current_limit - 1) > 1e-6:
+        raise BenchError(f"the table's current at {LIMIT_LOAD_OHMS} ohm is {currents[anchor]:.6g} A, "
+                         f"not the limit of {current_limit:.6g} A")
+    foldback, fit_error = fit.fit_foldback(held, currents, float(held[anchor]), current_limit, corner["vdd"])
+    return {"limit_volts": float(held[anchor]), "limit_foldback": foldback}, fit_error
+
+
+def characterise_reference(corner):
+    """ilim's start-up from en: a delay, which the model gives as a line whose lag reaches START_SHARE
+    at the delay's end, and then ilim's own lag."""
+    folder = corner["folder"] / "reference"
+    includes = [corner["header"], corner["netlist"]]
+    figures = simulate(prepared(DECKS / "reference.sp", includes), folder,
+                       ["reference_settled", "reference_half", "reference_start"])
+    if figures["reference_settled"] <= 0:
+        raise BenchError(f"ilim settles at {figures['reference_settled']:.4g} A, which is no reference")
+    delay, lag = fit.delay_and_lag(figures["reference_half"], figures["reference_start"])
+    return {
+        "reference_line_delay": fit.lag_from_rise(delay) if delay > 0 else 0.0,
+        "reference_delay": lag,
+    }
+
+
 def fitted_parameters(corner):
     """Every parameter of model/ldo.va that the corner's block simulations give, and the worst errors of its fits."""
     thermal = fit.thermal_voltage(corner["temperature"])
@@ -319,8 +362,12 @@ def fitted_parameters(corner):
     # in limit the amplifier sinks its whole tail, the floor and the clamped copy, from the gate
     parameters["current_limit"] = characterise_limit(
         corner, parameters["tail_high"] + parameters["copy_clamp"], parameters["divider_resistance"])
+    foldback, limit_fit_error = characterise_foldback(corner, parameters["current_limit"],
+                                                      parameters["divider_resistance"])
+    parameters.update(foldback)
+    parameters.update(characterise_reference(corner))
     errors = {"pass_fit_error_pct": pass_fit_error, "copy_fit_error_pct": copy_fit_error,
-              "pair_fit_error_pct": pair_fit_error}
+              "pair_fit_error_pct": pair_fit_error, "limit_fit_error_pct": limit_fit_error}
     return parameters, errors
 
 
@@ -410,6 +457,17 @@ def run(corner):
     transistor_wake = wake_figures(transistor_deck, folder / "wake_transistors")
     model_wake = wake_figures(model_deck, folder / "wake_model")
 
+    figures = compared(transistors, model, transistor_wake, model_wake)
+    figures.update(fit_errors)
+    return parameters, figures
+
+
+def compared(transistors, model, transistor_wake, model_wake):
+    """The model's load step and wake-up against the transistors' on the same decks at the same corner.
+
+    A wake time that its deck did not print is left out, and the wake error with it, so that the
+    row that holds the error fails for want of a figure.
+    """
     error = fit.signed_error_pct(model["undershoot_mv"], transistors["undershoot_mv"])
     figures = {
         "undershoot_error_pct": abs(error),
@@ -424,8 +482,11 @@ def run(corner):
     for name, wake in (("model_wake_us", model_wake), ("transistor_wake_us", transistor_wake)):
         if wake["wake_us"] is not None:
             figures[name] = wake["wake_us"]
-    figures.update(fit_errors)
-    return parameters, figures
+    if model_wake["wake_us"] is not None and transistor_wake["wake_us"] is not None:
+        error = fit.signed_error_pct(model_wake["wake_us"], transistor_wake["wake_us"])
+        figures["wake_error_pct"] = abs(error)
+        figures["wake_error_signed_pct"] = error
+    return figures
 
 
 def main():

@@ -12,6 +12,7 @@ from sizing import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "model" / "decks" / "duty_record.sp"
+TOP_LEVEL = ROOT / "spice" / "ldo.spice"
 MODEL_RUNS = ROOT / "build" / "signoff" / "ldo.sim.model" / "spec" / "model"
 WORK = ROOT / "build" / "duty_record"
 RECORD = ROOT / "runs" / "duty_record"
@@ -20,6 +21,10 @@ RAW_FILE = "duty.raw"
 RAW_VECTORS = ("v(en)", "v(vout)", "i(vsupply)")
 
 CYCLES = 1000
+
+# the transistors' check of the record runs the same deck for its first cycles
+TRANSISTOR_CYCLES = 2
+
 TARGET_VOLTS = 1.2
 WAKE_LIMIT = 5e-6
 ERROR_LIMIT = 50e-3
@@ -333,13 +338,29 @@ def deck_text(files, settings, cycles, timing=TIMING):
     return bench.loading_model(text, files["osdi"])
 
 
-def run_set(files, name, settings, folder, cycles=CYCLES, timing=TIMING):
+def transistor_files(corner):
+    """The corner's header and cell netlist that the model bench ran its transistors on."""
+    folder = MODEL_RUNS / corner
+    files = {"header": folder / "header.spice", "netlist": folder / "cells.spice", "top_level": TOP_LEVEL}
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)}; run signoff sim signoff/ldo.toml model --corner {corner}")
+    return files
+
+
+def transistor_deck_text(files, settings, cycles, timing=TIMING):
+    """The duty deck with the regulator's transistors in place of the model."""
+    parameters = dict(timing, **settings, cycles=cycles, record_step=RECORD_STEP)
+    return bench.prepared(DECK, [files["header"], files["netlist"], files["top_level"]], parameters)
+
+
+def run_set(files, name, settings, folder, cycles=CYCLES, timing=TIMING, deck=deck_text):
     """Simulate one set's cycles and measure them, or return the failure that ngspice reports."""
     folder = Path(folder)
     raw = folder / RAW_FILE
     raw.unlink(missing_ok=True)
     started = clock.monotonic()
-    returncode, output = ngspice.run(deck_text(files, settings, cycles, timing), folder)
+    returncode, output = ngspice.run(deck(files, settings, cycles, timing), folder)
     seconds = clock.monotonic() - started
     try:
         figures = ngspice.read_figures(output, returncode, ["supply_volts", "points"])
@@ -416,11 +437,17 @@ def summary(record):
                      f"| {entry['highest_after_wake_v']['max']} | {current['awake']} | {current['asleep']} "
                      f"| {current['whole_cycle']} | {entry['simulation_seconds']} |")
     lines += ["", f"Failures: {record['failure_count']}."]
-    for failure in record["failures"]:
+    lines += failure_lines(record["failures"])
+    return "\n".join(lines) + "\n"
+
+
+def failure_lines(failures):
+    lines = []
+    for failure in failures:
         detail = ", ".join(f"{key} {value}" for key, value in failure.items() if key not in ("set", "cycle", "kind"))
         where = f"cycle {failure['cycle']}" if "cycle" in failure else "whole set"
         lines.append(f"- {failure['set']}, {where}: {failure['kind']}" + (f" ({detail})" if detail else ""))
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def record_text(record):
@@ -467,17 +494,126 @@ def record_corner(corner, cycles=CYCLES, work=WORK, record_folder=RECORD):
     return record
 
 
+def model_cycles(record, name, cycles):
+    """The model record's figures of one set's first cycles, and its failures in them."""
+    try:
+        entry = record["sets"][name]
+        if "simulation_failed" in entry:
+            raise MeasureError(f"the model's record of the set {name} is a failed simulation")
+        figures = {key: entry[key]["cycles"][:cycles]
+                   for key in ("wake_us", "lowest_after_wake_v", "highest_after_wake_v")}
+        failures = [failure for failure in record["failures"]
+                    if failure["set"] == name and failure.get("cycle", 0) < cycles]
+    except (KeyError, TypeError) as error:
+        raise MeasureError(f"the model's record lacks {error} of the set {name}") from None
+    if any(len(values) < cycles for values in figures.values()):
+        raise MeasureError(f"the model's record of the set {name} holds fewer than {cycles} cycles")
+    return dict(figures, failures=failures)
+
+
+def wake_differences(model, transistors):
+    """The model's wake against the transistors' in each cycle, in per cent of the transistors'; None
+    where either has no wake."""
+    return [None if wake is None or reference is None else round(100 * (wake - reference) / reference, 2)
+            for wake, reference in zip(model, transistors)]
+
+
+def transistor_summary(record):
+    lines = [
+        f"# Duty record at {record['corner']} on the transistors",
+        "",
+        f"Made by `{record['commands'][0]}` and then `{record['commands'][1]}`: the first {record['cycles']} "
+        f"cycles of each set of {record['corner']}.md on the transistors, beside the model's same cycles.",
+        "",
+        "| Set | Cycle | Wake, transistors (us) | Wake, model (us) | Model against transistors (%) "
+        "| Lowest after wake, transistors (V) | Highest after wake, transistors (V) "
+        "| Lowest after wake, model (V) | Highest after wake, model (V) | Simulation (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name, entry in record["sets"].items():
+        if "simulation_failed" in entry:
+            lines.append(f"| {name} | | simulation failed: {entry['simulation_failed']} | | | | | | "
+                         f"| {entry['simulation_seconds']} |")
+            continue
+        model = entry["model"]
+        for cycle in range(record["cycles"]):
+            lines.append(
+                f"| {name} | {cycle} | {entry['wake_us']['cycles'][cycle]} | {model['wake_us'][cycle]} "
+                f"| {entry['model_against_transistors_pct'][cycle]} "
+                f"| {entry['lowest_after_wake_v']['cycles'][cycle]} | {entry['highest_after_wake_v']['cycles'][cycle]} "
+                f"| {model['lowest_after_wake_v'][cycle]} | {model['highest_after_wake_v'][cycle]} "
+                f"| {entry['simulation_seconds'] if cycle == 0 else ''} |")
+    lines += ["", f"Failures on the transistors: {record['failure_count']}."]
+    lines += failure_lines(record["failures"])
+    model_failures = [failure for entry in record["sets"].values() if "model" in entry
+                      for failure in entry["model"]["failures"]]
+    lines += ["", f"Failures of the model in the same cycles: {len(model_failures)}."]
+    lines += failure_lines(model_failures)
+    return "\n".join(lines) + "\n"
+
+
+def check_transistors(corner, cycles=TRANSISTOR_CYCLES, work=WORK, record_folder=RECORD):
+    """The first cycles of each set on the transistors, written beside the model's record of the corner."""
+    record_folder = Path(record_folder)
+    model_record = record_folder / f"{corner}.json"
+    if not model_record.is_file():
+        raise MeasureError(f"no model record {model_record}; run python3 -m model.duty {corner}")
+    model = json.loads(model_record.read_text())
+    if model.get("corner") != corner:
+        raise MeasureError(f"{model_record} is for corner {model.get('corner')!r}, not {corner}")
+    files = transistor_files(corner)
+
+    sets, failures = {}, []
+    for name, settings in SETS.items():
+        measured = run_set(files, name, settings, Path(work) / corner / f"{name}_transistors", cycles,
+                           deck=transistor_deck_text)
+        print(f"{name} on the transistors: {measured['seconds']:.0f} s", flush=True)
+        entry = set_record(name, settings, measured)
+        if "failed" in measured:
+            failures.append({"set": name, "kind": "simulation failed", "message": measured["failed"]})
+        else:
+            failures += failures_of(name, measured)
+            entry["model"] = model_cycles(model, name, cycles)
+            entry["model_against_transistors_pct"] = wake_differences(entry["model"]["wake_us"],
+                                                                      entry["wake_us"]["cycles"])
+        sets[name] = entry
+
+    record = {
+        "corner": corner,
+        "commands": [f"signoff sim signoff/ldo.toml model --corner {corner}",
+                     f"python3 -m model.duty {corner} --transistors"],
+        "model_record": model_record.name,
+        "cycles": cycles,
+        "timing_us": {name: round(1e6 * value, 3) for name, value in TIMING.items()},
+        "simulation_step_us": 1e6 * RECORD_STEP,
+        "sets": sets,
+        "failure_count": len(failures),
+        "failures": failures,
+    }
+    (record_folder / f"{corner}_transistors.json").write_text(record_text(record))
+    (record_folder / f"{corner}_transistors.md").write_text(transistor_summary(record))
+    return record
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.duty")
     parser.add_argument("corner", nargs="?", default="tt", choices=CORNERS)
+    parser.add_argument("--transistors", action="store_true",
+                        help=f"run the first {TRANSISTOR_CYCLES} cycles of each set on the transistors "
+                             "beside the model's record")
     options = parser.parse_args(arguments)
     started = clock.monotonic()
     try:
-        record = record_corner(options.corner)
+        if options.transistors:
+            record = check_transistors(options.corner)
+        else:
+            record = record_corner(options.corner)
     except (MeasureError, bench.BenchError, ngspice.OutputError, OSError, ValueError) as error:
         print(f"duty record failed: {error}", file=sys.stderr)
         return 1
-    print(f"duty record {options.corner}: {record['failure_count']} failures in {clock.monotonic() - started:.0f} s")
+    where = " on the transistors" if options.transistors else ""
+    print(f"duty record {options.corner}{where}: {record['failure_count']} failures "
+          f"in {clock.monotonic() - started:.0f} s")
     return 0
 
 

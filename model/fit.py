@@ -376,6 +376,46 @@ def lag_from_rise(rise_time, share=START_SHARE):
     return rise_time / -math.log(1 - share)
 
 
+def delay_and_lag(half_time, start_time, share=START_SHARE):
+    """Delay and time constant of a first-order lag that starts after the delay and passes half its
+    final value at half_time and share of it at start_time, both timed from the same edge.
+
+    A rise that is no later at its half than a lag from the edge needs no delay, and the lag alone
+    is then fitted to start_time.
+    """
+    if half_time <= 0 or start_time <= half_time:
+        raise FitError(f"a rise through half at {half_time} and through {share} at {start_time} does not rise after its edge")
+    lag = (start_time - half_time) / math.log(0.5 / (1 - share))
+    delay = half_time - lag * math.log(2)
+    if delay <= 0:
+        return 0.0, lag_from_rise(start_time, share)
+    return delay, lag
+
+
+def fit_foldback(volts, currents, anchor_volts, anchor_current, supply):
+    """Change of the held current per volt of output, as a share of the current at the anchor, and the
+    worst distance of the points from that straight line, in per cent of each point's current.
+
+    The line passes through the anchor, whose current is the model's limit. It must stay above a
+    tenth of that current from gnd to the supply, where the model uses it.
+    """
+    volts = np.asarray(volts, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if len(volts) < 3 or np.any(currents <= 0) or anchor_current <= 0:
+        raise FitError("the held current needs three or more positive points")
+    if float(volts.max() - volts.min()) < 0.3:
+        raise FitError(f"the held outputs span only {float(volts.max() - volts.min()):.3g} V")
+    offsets = volts - anchor_volts
+    slope = float(np.sum(offsets * (currents - anchor_current)) / np.sum(offsets**2))
+    foldback = slope / anchor_current
+    for at in (0.0, supply):
+        if 1 + foldback * (at - anchor_volts) < 0.1:
+            raise FitError(f"a held current of {anchor_current:.3g} A changing by {100 * foldback:.3g} % per volt "
+                           f"falls under a tenth of itself at {at} V")
+    line = anchor_current * (1 + foldback * offsets)
+    return foldback, 100 * float(np.max(np.abs(line / currents - 1)))
+
+
 def share_at(time, lag):
     """Share of its final value that a first-order lag of time constant lag reaches at time."""
     if time <= 0 or lag <= 0:

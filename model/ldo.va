@@ -6,8 +6,9 @@ module ldo(vin, gnd, vref, en, mode, vout);
     input vref, en, mode;
     electrical vin, gnd, vref, en, mode, vout;
 
-    // internal nodes: the pass gate, fb, the start-up of the bias and the mirror, the mirror's delayed half and the boost's level node
-    electrical gate, fb, start, mirror_start, mirror_half, level_node;
+    // internal nodes: the pass gate, fb, the start-up of the bias and the mirror, the mirror's delayed half,
+    // the boost's level node, and the limiter's reference: its gate line and ilim's start-up
+    electrical gate, fb, start, mirror_start, mirror_half, level_node, reference_line, reference_start;
 
     // tail: a floor set by mode, and a clamped copy of the pass current
     parameter real tail_high = 25e-6 from (0:inf);
@@ -63,7 +64,11 @@ module ldo(vin, gnd, vref, en, mode, vout);
     parameter real divider_feedforward_cap = 0 from [0:inf);
     parameter real divider_feedback_cap = 5e-15 from [0:inf);
     parameter real current_limit = 3.8e-3 from (0:inf);
+    parameter real limit_volts = 0.7 from [0:inf);
+    parameter real limit_foldback = 0;
     parameter real limit_sharpness = 4 from [1:inf);
+    parameter real reference_line_delay = 1e-6 from [0:inf);
+    parameter real reference_delay = 100e-9 from (0:inf);
     parameter real start_delay = 100e-9 from (0:inf);
     parameter real start_share = 0.9 from (0:1);
     parameter real hold_share = 0.5 from (0:1);
@@ -72,10 +77,11 @@ module ldo(vin, gnd, vref, en, mode, vout);
     parameter real enable_clamp_conductance = 1e-3 from [0:inf);
     parameter real logic_width = 0.05 from (0:inf);
 
-    real thermal, width, mode_high, en_high, enabled, started, running, boost_running;
+    real thermal, width, mode_high, en_high, enabled, started, running, boost_running, reference_started, reference;
     real tail_floor, copy_raw, copy, level, tail, inversion, gm, conductance, pole, offset, drive_reference;
     real feedback, difference, drive, amplifier_current, source_part, sink_part;
-    real boost_on, boost_sink, threshold, forward, reverse, pass_raw, limit_share, pass_current, source_drain;
+    real boost_on, boost_sink, threshold, forward, reverse, pass_raw, limit_trip, limit_share, limit_factor;
+    real pass_current, source_drain;
     real sense_drain;
 
     analog function real softplus;
@@ -107,6 +113,15 @@ module ldo(vin, gnd, vref, en, mode, vout);
         running = min(max(V(mirror_start), 0), 1);
         boost_running = 0.5 * (1 + tanh((V(start) - boost_share) / (0.1 * (1 - boost_share))));
 
+        // The limiter's reference waits while its gate line slews, a lag that reaches start_share at the
+        // fitted delay, and then rises by a lag of its own.
+        I(reference_line) <+ V(reference_line) - en_high;
+        I(reference_line) <+ ddt(reference_line_delay * V(reference_line));
+        reference_started = 0.5 * (1 + tanh((V(reference_line) - start_share) / (0.1 * (1 - start_share))));
+        I(reference_start) <+ V(reference_start) - reference_started;
+        I(reference_start) <+ ddt(reference_delay * V(reference_start));
+        reference = min(max(V(reference_start), 0), 1);
+
         // pass device: forward and reverse inversion charge, threshold lowered by the drain
         drive = V(vin, gate);
         width = 2 * pass_slope * thermal;
@@ -116,9 +131,13 @@ module ldo(vin, gnd, vref, en, mode, vout);
         reverse = width * softplus((drive - threshold - pass_slope * source_drain) / width);
         pass_raw = pass_k * (forward * forward - reverse * reverse);
 
-        // current limit as a smooth clamp
-        limit_share = 1 / pow(1 + pow(abs(pass_raw) / current_limit, limit_sharpness), 1 / limit_sharpness);
-        pass_current = pass_raw * limit_share;
+        // The current limit is a smooth clamp whose trip moves with vout. The reference sets its trip and
+        // its share of the pass current, so that it does not act while the reference is down; 1 pA keeps
+        // the trip above zero there.
+        limit_trip = reference * current_limit * (1 + limit_foldback * (V(vout, gnd) - limit_volts)) + 1e-12;
+        limit_share = 1 / pow(1 + pow(abs(pass_raw) / limit_trip, limit_sharpness), 1 / limit_sharpness);
+        limit_factor = 1 - reference * (1 - limit_share);
+        pass_current = pass_raw * limit_factor;
 
         // The sense device is the pass device at 1 / copy_ratio, with its drain held at vout by the
         // cascode down to copy_drain_floor, below which the copy falls behind the pass current.
@@ -127,7 +146,7 @@ module ldo(vin, gnd, vref, en, mode, vout);
         threshold = pass_threshold - pass_dibl * source_drain;
         forward = width * softplus((drive - threshold) / width);
         reverse = width * softplus((drive - threshold - pass_slope * source_drain) / width);
-        copy_raw = max(pass_k * (forward * forward - reverse * reverse), 0) * limit_share / copy_ratio;
+        copy_raw = max(pass_k * (forward * forward - reverse * reverse), 0) * limit_factor / copy_ratio;
 
         // tail: the mode's floor and the copy, clamped as smoothly as the limit
         tail_floor = running * (tail_low + mode_high * (tail_high - tail_low));

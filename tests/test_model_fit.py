@@ -64,8 +64,8 @@ def test_amplifier_input_gives_gm_and_offset():
     tail, gm, offset = 24e-6, 270e-6, 3e-3
     current = tail * np.tanh(gm * (feedback - 0.9 - offset) / tail)
     fitted_gm, fitted_offset = fit.fit_amplifier_input(feedback, current, 0.9, tail)
-    assert fitted_gm == pytest.approx(gm, rel=0.02)
-    assert fitted_offset == pytest.approx(offset, abs=0.1e-3)
+    assert fitted_gm == pytest.approx(gm, rel=0.02, abs=0)
+    assert fitted_offset == pytest.approx(offset, rel=0.03, abs=0)
 
 
 def test_amplifier_input_rejects_a_swapped_sign():
@@ -102,7 +102,7 @@ def test_lag_from_a_known_exponential():
     time = np.linspace(0, 2e-6, 20001)
     level = 1 - np.exp(-time / tau)
     rise = float(time[np.argmax(level >= 0.9)])
-    assert fit.lag_from_rise(rise) == pytest.approx(tau, rel=0.01)
+    assert fit.lag_from_rise(rise) == pytest.approx(tau, rel=0.01, abs=0)
     with pytest.raises(fit.FitError):
         fit.lag_from_rise(-rise)
 
@@ -117,8 +117,8 @@ def test_signed_error_in_both_orders():
 def test_read_pairs_good():
     scale, first, second = bench.read_pairs(CASES / "pairs_good.txt", 2)
     assert len(scale) == 12
-    assert first[1] == pytest.approx(0.82e-3)
-    assert second[1] == pytest.approx(-0.82e-6)
+    assert first[1] == pytest.approx(0.82e-3, rel=1e-6, abs=0)
+    assert second[1] == pytest.approx(-0.82e-6, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name", ["pairs_garbled.txt", "pairs_cut.txt", "no_such_file.txt"])
@@ -234,12 +234,12 @@ def test_pass_characterisation_of_a_canned_run(tmp_path, monkeypatch):
     # the divider: 1.2 V over 7.5 uA, its tap ratio as read, Cff across its upper unit and the cap at fb
     assert parameters["divider_resistance"] == pytest.approx(160e3, rel=1e-6)
     assert parameters["divider_ratio"] == pytest.approx(0.75, rel=1e-9)
-    assert parameters["divider_feedforward_cap"] == pytest.approx(0.4e-12, rel=1e-4)
-    assert parameters["divider_feedback_cap"] == pytest.approx(10e-15, rel=1e-3)
+    assert parameters["divider_feedforward_cap"] == pytest.approx(0.4e-12, rel=1e-4, abs=0)
+    assert parameters["divider_feedback_cap"] == pytest.approx(10e-15, rel=1e-3, abs=0)
 
     # gate source and gate drain capacitance, unequal so that a swap shows
-    assert parameters["pass_gate_source_cap"] == pytest.approx(1.7e-12, rel=1e-6)
-    assert parameters["pass_gate_drain_cap"] == pytest.approx(0.5e-12, rel=1e-6)
+    assert parameters["pass_gate_source_cap"] == pytest.approx(1.7e-12, rel=1e-6, abs=0)
+    assert parameters["pass_gate_drain_cap"] == pytest.approx(0.5e-12, rel=1e-6, abs=0)
 
     # gate voltages of 1.25 and 0.25 mA at 1.2 V out: gate drives of 0.711 and 0.604 V
     assert gate_volts["high"] == pytest.approx(1.8 - 0.7110, abs=2e-3)
@@ -284,7 +284,7 @@ def test_limit_characterisation_of_a_canned_run(tmp_path, monkeypatch):
 
     # 4.5 mA into 150 ohm, and the divider's share beside it
     limit = bench.characterise_limit(canned_corner(tmp_path), 24e-6, 160e3)
-    assert limit == pytest.approx(4.5e-3 * (1 + 150 / 160e3), rel=1e-9)
+    assert limit == pytest.approx(4.5e-3 * (1 + 150 / 160e3), rel=1e-9, abs=0)
 
 
 def test_limit_characterisation_that_still_moves_fails(tmp_path, monkeypatch):
@@ -312,13 +312,13 @@ def test_copy_fit_recovers_ratio_clamp_and_sharpness():
     copy = fit.clamped_copy(current, **{key.split("_", 1)[1]: value for key, value in COPY.items()})
     fitted = fit.fit_copy(current, copy)
     assert fitted["copy_ratio"] == pytest.approx(100.0, rel=0.005)
-    assert fitted["copy_clamp"] == pytest.approx(22e-6, rel=0.005)
+    assert fitted["copy_clamp"] == pytest.approx(22e-6, rel=0.005, abs=0)
     assert fitted["copy_sharpness"] == pytest.approx(5.0, abs=0.1)
 
     # a copy twice as large is half the ratio, and a clamp twice as high is read as such
     assert fit.fit_copy(current, 2 * copy)["copy_ratio"] == pytest.approx(50.0, rel=0.005)
     doubled = fit.clamped_copy(current, 100.0, 44e-6, 5.0)
-    assert fit.fit_copy(current, doubled)["copy_clamp"] == pytest.approx(44e-6, rel=0.005)
+    assert fit.fit_copy(current, doubled)["copy_clamp"] == pytest.approx(44e-6, rel=0.005, abs=0)
 
 
 def test_copy_fit_needs_a_clamp_and_a_positive_copy():
@@ -362,11 +362,12 @@ def test_switch_gives_its_edge_and_width():
     x = np.arange(0.78, 0.79, 0.00004)
     edge, width = fit.fit_switch(x, falling(x, 0.786, 0.3e-3, 22e-6), 22e-6)
     assert edge == pytest.approx(0.786, abs=1e-6)
-    assert width == pytest.approx(0.3e-3, rel=0.01)
+    assert width == pytest.approx(0.3e-3, rel=0.01, abs=0)
 
     # a switch within one step takes the step as its width
     coarse = np.arange(0.78, 0.79, 0.001)
-    assert fit.fit_switch(coarse, falling(coarse, 0.7865, 1e-6, 22e-6), 22e-6)[1] == pytest.approx(0.001)
+    coarse_width = fit.fit_switch(coarse, falling(coarse, 0.7865, 1e-6, 22e-6), 22e-6)[1]
+    assert coarse_width == pytest.approx(0.001, rel=1e-6, abs=0)
 
 
 def test_switch_that_rises_or_never_falls_fails():
@@ -388,10 +389,11 @@ def test_pair_fit_recovers_slope_and_specific_current():
     gm = fit.pair_gm(tail, 1.3, 20e-6, THERMAL)
     fitted = fit.fit_pair(tail, gm, THERMAL)
     assert fitted["pair_slope"] == pytest.approx(1.3, rel=0.001)
-    assert fitted["pair_specific_current"] == pytest.approx(20e-6, rel=0.01)
+    assert fitted["pair_specific_current"] == pytest.approx(20e-6, rel=0.01, abs=0)
 
     # weak inversion: gm of one side is half the tail over n Ut
-    assert fit.pair_gm(np.array([1e-9]), 1.3, 20e-6, THERMAL)[0] == pytest.approx(0.5e-9 / (1.3 * THERMAL), rel=1e-4)
+    weak = fit.pair_gm(np.array([1e-9]), 1.3, 20e-6, THERMAL)[0]
+    assert weak == pytest.approx(0.5e-9 / (1.3 * THERMAL), rel=1e-4, abs=0)
     with pytest.raises(fit.FitError, match="factor of 4"):
         fit.fit_pair(tail[[3, 4, 5]] * [3, 1, 1], gm[[3, 4, 5]], THERMAL)
 
@@ -436,7 +438,7 @@ def test_copy_characterisation_of_a_canned_run(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.ngspice, "run", canned_ngspice("copy", "copy.log"))
     parameters, fit_error = bench.characterise_copy(canned_corner(tmp_path), PASS_WITH_DIBL, THERMAL)
     assert parameters["copy_ratio"] == pytest.approx(100.0, rel=0.005)
-    assert parameters["copy_clamp"] == pytest.approx(22e-6, rel=0.005)
+    assert parameters["copy_clamp"] == pytest.approx(22e-6, rel=0.005, abs=0)
     assert parameters["copy_sharpness"] == pytest.approx(5.0, abs=0.1)
     assert parameters["copy_drain_floor"] == pytest.approx(0.9, abs=0.005)
     assert parameters["level_ratio"] == pytest.approx(0.27, rel=1e-6)
@@ -475,34 +477,34 @@ def test_amplifier_characterisation_of_a_canned_run(tmp_path, monkeypatch):
     parameters, fit_error = bench.characterise_amplifier(canned_corner(tmp_path), CANNED_GATES, CANNED_COPIES, THERMAL)
 
     # floors of each mode, unequal so that a swap shows
-    assert parameters["tail_high"] == pytest.approx(3e-6, rel=1e-9)
-    assert parameters["tail_low"] == pytest.approx(0.13e-6, rel=1e-9)
-    assert parameters["supply_current_high"] == pytest.approx(10.5e-6, rel=1e-9)
-    assert parameters["supply_current_low"] == pytest.approx(7.7e-6, rel=1e-9)
+    assert parameters["tail_high"] == pytest.approx(3e-6, rel=1e-9, abs=0)
+    assert parameters["tail_low"] == pytest.approx(0.13e-6, rel=1e-9, abs=0)
+    assert parameters["supply_current_high"] == pytest.approx(10.5e-6, rel=1e-9, abs=0)
+    assert parameters["supply_current_low"] == pytest.approx(7.7e-6, rel=1e-9, abs=0)
 
     # the pair, and the output resistance and mirror pole about the high-speed middle point
     assert parameters["pair_slope"] == pytest.approx(1.3, rel=0.01)
-    assert parameters["pair_specific_current"] == pytest.approx(20e-6, rel=0.05)
+    assert parameters["pair_specific_current"] == pytest.approx(20e-6, rel=0.05, abs=0)
     assert fit_error < 1.0
-    assert parameters["tail_reference"] == pytest.approx(15.36e-6, rel=1e-9)
+    assert parameters["tail_reference"] == pytest.approx(15.36e-6, rel=1e-9, abs=0)
     assert parameters["output_resistance"] == pytest.approx(450e3, rel=1e-3)
     assert parameters["output_conductance_exponent"] == pytest.approx(0.95, rel=1e-3)
     assert parameters["mirror_pole"] == pytest.approx(13.5e6, rel=0.01)
     assert parameters["mirror_pole_exponent"] == pytest.approx(0.8, rel=0.01)
 
     # offsets of the middle points, of opposite sign in the two modes, and the gate drives they are read at
-    assert parameters["offset_high"] == pytest.approx(2.2e-3, abs=0.05e-3)
-    assert parameters["offset_low"] == pytest.approx(-1.5e-3, abs=0.05e-3)
+    assert parameters["offset_high"] == pytest.approx(2.2e-3, rel=0.02, abs=0)
+    assert parameters["offset_low"] == pytest.approx(-1.5e-3, rel=0.03, abs=0)
     assert parameters["offset_gate_drive_high"] == pytest.approx(0.79, abs=1e-9)
     assert parameters["offset_gate_drive_low"] == pytest.approx(0.69, abs=1e-9)
 
     # lags: the bias's from en, the hold's share of it, and the mirror's from the bias's start
-    assert parameters["start_delay"] == pytest.approx(0.26e-6 / math.log(10), rel=1e-9)
+    assert parameters["start_delay"] == pytest.approx(0.26e-6 / math.log(10), rel=1e-9, abs=0)
     assert parameters["hold_share"] == pytest.approx(1 - math.exp(-0.118 / (0.26 / math.log(10))), rel=1e-9)
-    assert parameters["mirror_delay"] == pytest.approx(0.07e-6 / math.log(10), rel=1e-6)
-    assert parameters["miller_cap"] == pytest.approx(22.8e-12, rel=1e-9)
-    assert parameters["amplifier_output_cap"] == pytest.approx(0.18e-12, rel=1e-9)
-    assert parameters["amplifier_input_cap"] == pytest.approx(0.38e-12, rel=1e-9)
+    assert parameters["mirror_delay"] == pytest.approx(0.07e-6 / math.log(10), rel=1e-6, abs=0)
+    assert parameters["miller_cap"] == pytest.approx(22.8e-12, rel=1e-9, abs=0)
+    assert parameters["amplifier_output_cap"] == pytest.approx(0.18e-12, rel=1e-9, abs=0)
+    assert parameters["amplifier_input_cap"] == pytest.approx(0.38e-12, rel=1e-9, abs=0)
 
 
 def test_amplifier_characterisation_whose_tail_misses_its_copy_fails(tmp_path, monkeypatch):
@@ -533,17 +535,17 @@ def test_amplifier_characterisation_of_a_garbled_log_fails(tmp_path, monkeypatch
 def test_boost_characterisation_of_a_canned_run(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.ngspice, "run", canned_ngspice("boost", "boost.log"))
     parameters = bench.characterise_boost(canned_corner(tmp_path), 1.0, START_DELAY)
-    assert parameters["boost_current"] == pytest.approx(22.09e-6, rel=1e-6)
+    assert parameters["boost_current"] == pytest.approx(22.09e-6, rel=1e-6, abs=0)
 
     # threshold 0.786 V: 114 mV below vref, positive
-    assert parameters["boost_offset"] == pytest.approx(0.114, abs=1e-5)
-    assert parameters["boost_width"] == pytest.approx(0.3e-3, rel=0.01)
-    assert parameters["boost_release"] == pytest.approx(0.98e-6, rel=1e-4)
+    assert parameters["boost_offset"] == pytest.approx(0.114, rel=1e-4, abs=0)
+    assert parameters["boost_width"] == pytest.approx(0.3e-3, rel=0.01, abs=0)
+    assert parameters["boost_release"] == pytest.approx(0.98e-6, rel=1e-4, abs=0)
 
     # twice the release on the level node's capacitance from vin to half the supply in 14.8 ns
-    assert parameters["level_cap"] == pytest.approx(0.98e-6 * 14.8e-9 / 0.9, rel=1e-4)
+    assert parameters["level_cap"] == pytest.approx(0.98e-6 * 14.8e-9 / 0.9, rel=1e-4, abs=0)
     assert parameters["boost_share"] == pytest.approx(1 - math.exp(-0.28 / 0.26 * math.log(10)), rel=1e-9)
-    assert parameters["boost_supply_current"] == pytest.approx(2.05e-6, rel=1e-9)
+    assert parameters["boost_supply_current"] == pytest.approx(2.05e-6, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("removed", ["boost_feedback", "boost_feedback_fine", "boost_level", "boost_level_fine"])
@@ -577,7 +579,8 @@ def test_boost_whose_level_sweep_starts_released_fails(tmp_path, monkeypatch):
 
 def by_folder(decks):
     """ngspice.run replaced by each block's canned case, chosen by the folder that the bench runs it in."""
-    cases = {"pass": "pass.log", "copy": "copy.log", "amplifier": "amplifier.log", "boost": "boost.log", "limit": "limit.log"}
+    cases = {"pass": "pass.log", "copy": "copy.log", "amplifier": "amplifier.log", "boost": "boost.log", "limit": "limit.log",
+             "reference": "reference.log"}
 
     def run(text, folder):
         decks[Path(folder).name] = text
@@ -591,14 +594,14 @@ def test_fitted_parameters_chain_the_blocks(tmp_path, monkeypatch):
     parameters, errors = bench.fitted_parameters(canned_corner(tmp_path))
 
     # the limit deck sinks the floor and the clamp, and the limit counts the divider of the pass run
-    assert float(decks["limit"].split(".param tail_sink=")[1].split()[0]) == pytest.approx(25e-6, rel=0.005)
-    assert parameters["current_limit"] == pytest.approx(4.5e-3 * (1 + 150 / 160e3), rel=1e-9)
+    assert float(decks["limit"].split(".param tail_sink=")[1].split()[0]) == pytest.approx(25e-6, rel=0.005, abs=0)
+    assert parameters["current_limit"] == pytest.approx(4.5e-3 * (1 + 150 / 160e3), rel=1e-9, abs=0)
 
     # the amplifier runs at the pass curve's gate voltages and the copy fit's copies
     gate_high = float(decks["amplifier"].split(".param gate_volts_high=")[1].split()[0])
     assert gate_high == pytest.approx(1.8 - 0.7110, abs=2e-3)
     copy_mid = float(decks["amplifier"].split(".param copy_mid_high=")[1].split()[0])
-    assert copy_mid == pytest.approx(12.36e-6, rel=0.01)
+    assert copy_mid == pytest.approx(12.36e-6, rel=0.01, abs=0)
     assert float(decks["boost"].split(".param gate_volts=")[1].split()[0]) == pytest.approx(gate_high)
 
     # every parameter that model/ldo.va declares is fitted, and nothing else
@@ -609,4 +612,4 @@ def test_fitted_parameters_chain_the_blocks(tmp_path, monkeypatch):
             declared.add(words[2])
     set_not_fitted = {"gate_floor", "gate_ceiling_drop", "limit_sharpness", "enable_clamp_conductance", "logic_width"}
     assert set(parameters) == declared - set_not_fitted
-    assert set(errors) == {"pass_fit_error_pct", "copy_fit_error_pct", "pair_fit_error_pct"}
+    assert set(errors) == {"pass_fit_error_pct", "copy_fit_error_pct", "pair_fit_error_pct", "limit_fit_error_pct"}

@@ -1,4 +1,4 @@
-duty record: the sequencer's wake and sleep cycles with the fitted model
+duty record: the sequencer's wake and sleep cycles, with the fitted model or the transistors in xdut
 
 * supply, reference and pins through their source impedance
 vsupply supply 0 pwl(0 0 1u {vdd})
