@@ -20,11 +20,11 @@ class Corner:
     passives: str
 
 
-# The five corners that bind: tt for the typical figures; ss_cold for PSRR, the wake-up and the headroom;
-# ff_hot for the light-load margin and the pass device's leakage; ss_cold_low_res for the margin at the
-# crossing where the flat bias current is highest; ss_hot for PSRR at the hot end, where the pair's gm/Id
-# is lowest. ff at 85 C and 1.6 V with res high differs from ss_hot only in process now that the copy sets
-# the tail at full load, so it is not run.
+# The five corners that bind: tt for the typical figures and the wake-up; ss_cold for PSRR, the wake-up and
+# the headroom; ff_hot for the light-load margin, the wake-up and the pass device's leakage;
+# ss_cold_low_res for the margin at the crossing where the flat bias current is highest; ss_hot for PSRR at
+# the hot end, where the pair's gm/Id is lowest. ff at 85 C and 1.6 V with res high differs from ss_hot only
+# in process now that the copy sets the tail at full load, so it is not run.
 CORNERS = [
     Corner("tt", "tt", 27, 1.8, "typical"),
     Corner("ss_cold", "ss", -40, 1.6, "high"),
@@ -32,8 +32,20 @@ CORNERS = [
     Corner("ss_cold_low_res", "ss", -40, 1.6, "low"),
     Corner("ss_hot", "ss", 85, 1.6, "high"),
 ]
-WAKE_CORNER = "ss_cold"
 LEAKAGE_CORNER = "ff_hot"
+
+# The wake-up and its inrush are scored at the worst of four pairings: tt, ss_cold and ff_hot at their own
+# supply, and ss at -40 C and 1.95 V with res and cap high, the cold pairing with the highest supply. That
+# pairing differs from ss_cold in its supply alone, so it is a second wake-up in ss_cold's deck and needs no
+# model set-up of its own. Each entry is the supply (None for the corner's own) and the figures' suffix.
+WAKE_RUNS = {
+    "tt": [(None, "")],
+    "ss_cold": [(None, ""), (1.95, "_high_supply")],
+    "ff_hot": [(None, "")],
+}
+
+# the window of a regulated output, as the wake bench holds it
+REGULATED = (1.15, 1.25)
 
 # Bounds set by the specification or by physics: the pass device's length from 0.18 um (its leakage at
 # 85 C), at least one unit of the floor, and Cff from none. The rest were widened wherever a chosen gene
@@ -56,10 +68,12 @@ GENES = [
 MIRROR_UNIT_WIDTH = 8
 
 # The pass device has four fingers for each step of the copy's ratio, so that the copy's sense device is four
-# fingers of the same width and length. The limiter's sense device keeps its ratio to the pass device.
+# fingers of the same width and length. The limiter's sense device keeps its ratio to the pass device, and
+# its probe stays one finger of the pass device.
 SENSE_FINGERS = 4
 CFF_UNIT_SIDE = 10
 LIMITER_SENSE = "XM1"
+LIMITER_PROBE = "XM24"
 
 # the sizes of the schematics before this run
 HAND_SIZES = {
@@ -79,8 +93,12 @@ FIGURES = [
     "vout_high_speed", "vout_low_power", "pm_hs_light", "pm_hs_half", "pm_hs_full", "pm_lp_none", "pm_lp_half",
     "fu_hs_mhz", "psrr_db", "tail_ua", "tail_volts", "pair_headroom", "pair_area_um2", "load_area_um2",
 ]
-WAKE_FIGURES = ["wake_us", "inrush_ma"]
 LEAKAGE_FIGURES = ["leak_ua"]
+
+
+def wake_figures(corner):
+    """Names of the wake-up and inrush figures that the deck of a corner prints."""
+    return [name for _, suffix in WAKE_RUNS.get(corner, []) for name in (f"wake{suffix}_us", f"inrush{suffix}_ma")]
 
 
 def model_lines(process, passives):
@@ -182,6 +200,7 @@ def sized_cells(genes, netlists):
     limiter = netlists["ldo_current_limit"]
     sense = device_size(limiter, LIMITER_SENSE)
     limiter = resize(limiter, LIMITER_SENSE, sense["W"] * genes["pass_width"] / old_pass["W"], length)
+    limiter = resize(limiter, LIMITER_PROBE, finger_width, length, 1)
     return {**netlists, "ldo_error_amp": amplifier, "ldo_mode_mirror": mirror, "ldo_pass": passing,
             "ldo_tail_copy": copy, "ldo_current_limit": limiter}
 
@@ -207,9 +226,59 @@ print pm_{name}
 alter iinject acmag = 0"""
 
 
+def psrr_lines():
+    """Lines that read psrr_db, the rejection from vin to vout at 10 kHz, positive where vout moves less."""
+    return """alter vsupply acmag = 1
+ac dec 20 1k 100k
+let rejection = -db(v(vout) / v(vin))
+meas ac psrr_db find rejection at=10k
+alter vsupply acmag = 0"""
+
+
+def wake_lines(vdd, suffix=""):
+    """Lines that read the high-speed wake-up into 600 ohm from en at 1.5 us as the wake bench does, and
+    print wake{suffix}_us and inrush{suffix}_ma, or a no_figure line where the output does not regulate."""
+    wake, inrush = f"wake{suffix}_us", f"inrush{suffix}_ma"
+    low, high = REGULATED
+    return f"""alter @vsupply[pwl] = [ 0 0 1u {vdd} ]
+alter @ven[pwl] = [ 0 0 1.5u 0 1.51u {vdd} ]
+alter vmode dc = {vdd}
+alter vload dc = 0
+alter rresistive = 600
+tran 10n 12u
+
+* the last crossing into 2 % of the settled output, an overshoot's fall back into the band included
+meas tran en_rise when v(en)={vdd / 2:g} rise=1
+meas tran final avg v(vout) from=11u to=12u
+let band_low = 0.98 * final
+let band_high = 1.02 * final
+meas tran entered when v(vout)=band_low rise=last
+meas tran peak max v(vout) from=en_rise to=12u
+if peak > band_high
+  meas tran left_high when v(vout)=band_high fall=last
+  let settled = (left_high + entered + abs(left_high - entered)) / 2
+else
+  let settled = entered
+end
+let {wake} = 1e6 * (settled - en_rise)
+
+* inrush: peak supply current after en, load included
+meas tran supply_peak min i(vsupply) from=en_rise to=12u
+let {inrush} = -1000 * supply_peak
+print {inrush}
+
+* An output that never starts settles somewhere too, so the wake time is printed only when the settled
+* output regulates and was reached after en; otherwise the no_figure line fails the individual.
+if final > {low} & final < {high} & {wake} > 0
+  print {wake}
+else
+  echo no_figure {wake}: settled output $&final V and wake $&{wake} us
+end
+alter rresistive = 1e12"""
+
+
 def corner_deck(corner, cells, top, areas):
     """One deck that runs every analysis of both modes at a corner after a single model set-up."""
-    wake = corner.name == WAKE_CORNER
     leakage = corner.name == LEAKAGE_CORNER
     lines = [f"sizing deck at {corner.name}", *model_lines(corner.process, corner.passives),
              f".temp {corner.temp}", f".param vdd={corner.vdd}", *cells, top, f"""
@@ -254,11 +323,7 @@ let fu_hs_mhz = fu_hs_full / 1e6
 print fu_hs_mhz
 
 * psrr at 2 mA with the loop closed
-alter vsupply acmag = 1
-ac dec 20 1k 100k
-let rejection = -db(v(vout) / v(vin))
-meas ac psrr_db find rejection at=10k
-alter vsupply acmag = 0
+{psrr_lines()}
 
 * loop gain at 0.5 and 0.1 mA
 alter vload dc = 0.5
@@ -276,32 +341,18 @@ print vout_low_power
 alter vload dc = 0.5
 {margin("lp_half", 10)}
 """ + ("""
-* Wake-up in high speed into 600 ohm, en at 1.5 us, to the last entry into 2 % of the settled output. The
-* ramps are set only now, because an operating point that falls back to a transient one takes their
-* values at time zero.
-alter @vsupply[pwl] = [ 0 0 1u {vdd} ]
-alter @ven[pwl] = [ 0 0 1.5u 0 1.51u {vdd} ]
-alter vmode dc = {vdd}
-alter vload dc = 0
-alter rresistive = 600
-tran 10n 12u
-meas tran en_rise when v(en)={half} rise=1
-meas tran final avg v(vout) from=11u to=12u
-let band = 0.98 * final
-meas tran entered when v(vout)=$&band rise=last
-let wake_us = 1e6 * (entered - en_rise)
-meas tran supply_peak min i(vsupply) from=1.5u to=12u
-let inrush_ma = -1000 * supply_peak
-print final wake_us inrush_ma
-alter rresistive = 1e12
-""".format(vdd=corner.vdd, half=corner.vdd / 2) if wake else "") + ("""
 * pass device's leakage with en low and the output held at 0 V
 alter ven dc = 0
 alter rresistive = 1
 op
 let leak_ua = 1e6 * abs(@m.xdut.xpass.xm1.msky130_fd_pr__pfet_01v8[id])
 print leak_ua
-""" if leakage else "") + """echo end_of_figures = 1
+alter rresistive = 1e12
+""" if leakage else "") + "".join(f"""
+* Wake-up at {supply or corner.vdd:g} V. It comes after every operating point, because the ramps that it
+* sets would be taken at time zero by an operating point that falls back to a transient one.
+{wake_lines(supply or corner.vdd, suffix)}
+""" for supply, suffix in WAKE_RUNS.get(corner.name, [])) + """echo end_of_figures = 1
 .endc
 .end
 """]
@@ -333,11 +384,15 @@ class LdoProblem:
         return corner_deck(next(item for item in CORNERS if item.name == corner), body, self.top, areas)
 
     def expected(self, corner):
-        return [*FIGURES, *(WAKE_FIGURES if corner == WAKE_CORNER else []),
-                *(LEAKAGE_FIGURES if corner == LEAKAGE_CORNER else [])]
+        return [*FIGURES, *wake_figures(corner), *(LEAKAGE_FIGURES if corner == LEAKAGE_CORNER else [])]
 
     def score(self, figures):
         worst = lambda name, pick=min: pick(figures[corner][name] for corner in self.corners)
+        wake_pairs = [(corner, suffix) for corner in self.corners for _, suffix in WAKE_RUNS.get(corner, [])]
+        if not wake_pairs:
+            raise ValueError(f"no corner of {self.corners} scores the wake-up")
+        wake = max(figures[corner][f"wake{suffix}_us"] for corner, suffix in wake_pairs)
+        inrush = max(figures[corner][f"inrush{suffix}_ma"] for corner, suffix in wake_pairs)
         errors = [abs(figures[corner][name] - 1.2) for corner in self.corners
                   for name in ("vout_high_speed", "vout_low_power")]
         objectives = [
@@ -345,7 +400,7 @@ class LdoProblem:
             ("pm_hs_light", worst("pm_hs_light"), 50, "min", 3.0),
             ("pm_low_power", min(worst("pm_lp_none"), worst("pm_lp_half")), 55, "min", 2.0),
             ("psrr", worst("psrr_db"), 37, "min", 4.0),
-            ("wake", figures[WAKE_CORNER]["wake_us"], 4.0, "max", 2.0),
+            ("wake", wake, 4.0, "max", 2.0),
             ("output_error", max(errors), 0.02, "max", 1.0),
             ("pair_area", figures["tt"]["pair_area_um2"], 20, "min", 1.0),
             ("load_area", figures["tt"]["load_area_um2"], 40, "min", 1.0),
@@ -354,7 +409,7 @@ class LdoProblem:
             ("pair_headroom", (0.1 - worst("pair_headroom")) / 0.1),
             ("tail_node", (0.25 - worst("tail_volts")) / 0.25),
             ("tail_full_load", (worst("tail_ua", max) - 30) / 30),
-            ("inrush", (figures[WAKE_CORNER]["inrush_ma"] - 5) / 5),
+            ("inrush", (inrush - 5) / 5),
             ("leakage", (figures[LEAKAGE_CORNER]["leak_ua"] - 0.5) / 0.5),
         ]
         return objectives, constraints

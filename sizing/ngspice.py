@@ -16,6 +16,10 @@ _ABORTS = re.compile(r"timestep too small|simulation\(s\) aborted|iteration limi
 _STEPPING = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
 _MEASURES = re.compile(r"^\s*meas\b.*\bfailed!|^\s*error:\s*measure\s+\S+\s.*:", re.IGNORECASE)
 
+# a deck prints "no_figure NAME: REASON" where its own check withholds a figure, such as a wake-up whose
+# output never regulates
+_NO_FIGURE = re.compile(r"^no_figure\s+\S+:")
+
 _FIGURE = re.compile(r"^\s*(\S+)\s*=\s*(.*?)\s*$")
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^{_NUMBER}$")
@@ -60,7 +64,8 @@ def failure(text: str) -> str | None:
 
     # a failed gmin or source stepping is rescued by the next method unless the run aborts
     for line in lines:
-        if _ABORTS.search(line) or _MEASURES.search(line) or (aborted and _STEPPING.search(line)):
+        if (_ABORTS.search(line) or _MEASURES.search(line) or _NO_FIGURE.match(line)
+                or (aborted and _STEPPING.search(line))):
             return line
     return None
 

@@ -70,11 +70,11 @@ def test_wake_of_an_exponential_is_its_time_constant_times_ln_50():
     vout = settling(time, 5e-6, 1.2)
     wake, settled = duty.wake_time(time, vout, 5e-6, 25e-6, 30e-6)
     assert settled == pytest.approx(1.2, abs=1e-6)
-    assert wake == pytest.approx(WAKE, rel=0.005)
+    assert wake == pytest.approx(WAKE, rel=0.005, abs=0)
 
     # twice the time constant gives twice the wake
     doubled, _ = duty.wake_time(time, settling(time, 5e-6, 1.2, 2 * TAU), 5e-6, 25e-6, 30e-6)
-    assert doubled == pytest.approx(2 * WAKE, rel=0.005)
+    assert doubled == pytest.approx(2 * WAKE, rel=0.005, abs=0)
 
 
 def test_wake_after_an_overshoot_counts_its_last_entry_from_above():
@@ -82,7 +82,7 @@ def test_wake_after_an_overshoot_counts_its_last_entry_from_above():
     time = np.arange(0, 20e-6, 10e-9)
     vout = np.interp(time, [0, 1e-6, 3e-6, 20e-6], [0, 1.3, 1.2, 1.2])
     wake, _ = duty.wake_time(time, vout, 0, 10e-6, 15e-6)
-    assert wake == pytest.approx(2.52e-6, rel=0.002)
+    assert wake == pytest.approx(2.52e-6, rel=0.002, abs=0)
 
 
 def test_wake_is_none_without_a_regulated_output():
@@ -106,7 +106,7 @@ def test_wake_is_none_when_the_output_still_moves_at_the_window_end():
 def test_settled_error_is_the_larger_deviation_in_either_order(first, second):
     time = np.arange(0, 10e-6, 10e-9)
     vout = np.where(time < 5e-6, first, second)
-    assert duty.settled_error(time, vout, 0, 9e-6) == pytest.approx(0.04)
+    assert duty.settled_error(time, vout, 0, 9e-6) == pytest.approx(0.04, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("values", [[2.0, None, 3.0], [3.0, None, 2.0]])
@@ -119,11 +119,11 @@ def test_worst_and_least_in_either_order(values):
 def test_measured_cycles_of_a_known_signal():
     time, en, vout, supply = cycles(3)
     measured = duty.measure_set(time, en, vout, supply, 1.8, duty.SETS["high_speed"], 3)
-    assert measured["wake"] == pytest.approx([WAKE] * 3, rel=0.005)
-    assert measured["error"] == pytest.approx([0.01] * 3, rel=0.01)
-    assert measured["supply_awake"] == pytest.approx(1e-3, rel=1e-3)
-    assert measured["supply_asleep"] == pytest.approx(1e-6, rel=0.01)
-    assert measured["supply_whole"] == pytest.approx((60e-6 * 1e-3 + 240e-6 * 1e-6) / 300e-6, rel=0.01)
+    assert measured["wake"] == pytest.approx([WAKE] * 3, rel=0.005, abs=0)
+    assert measured["error"] == pytest.approx([0.01] * 3, rel=0.01, abs=0)
+    assert measured["supply_awake"] == pytest.approx(1e-3, rel=1e-3, abs=0)
+    assert measured["supply_asleep"] == pytest.approx(1e-6, rel=0.01, abs=0)
+    assert measured["supply_whole"] == pytest.approx((60e-6 * 1e-3 + 240e-6 * 1e-6) / 300e-6, rel=0.01, abs=0)
 
 
 def test_measured_cycles_start_at_the_rising_edge():
@@ -157,7 +157,7 @@ def test_regulated_span_of_a_settling_output():
     # 1.21 V through 0.5 us enters 1.15 V at 0.5 us ln(1.21 / 0.06) and never leaves
     time = np.arange(0, 40e-6, 10e-9)
     span = duty.regulated_span(time, settling(time, 5e-6, 1.21), 5e-6, 30e-6)
-    assert span["entry"] - 5e-6 == pytest.approx(TAU * math.log(1.21 / 0.06), rel=0.002)
+    assert span["entry"] - 5e-6 == pytest.approx(TAU * math.log(1.21 / 0.06), rel=0.002, abs=0)
     assert span["exit"] is None
     assert span["lowest"] == pytest.approx(1.15, abs=0.002)
     assert span["highest"] == pytest.approx(1.21, abs=1e-6)
@@ -171,7 +171,7 @@ def test_regulated_span_that_leaves_above_or_below(height, edge):
     span = duty.regulated_span(time, vout, 5e-6, 30e-6)
     assert span["exit"] == pytest.approx(15e-6 + 0.5e-6 * 0.05 / 0.09, abs=2e-9)
     assert (span["highest"] if height > 0 else span["lowest"]) == pytest.approx(1.2 + height, abs=1e-4)
-    assert edge in duty.REGULATED
+    assert np.interp(span["exit"], time, vout) == pytest.approx(edge, rel=0, abs=1e-4)
 
 
 def test_regulated_span_counts_an_overshoot_of_the_wake():
@@ -205,8 +205,8 @@ def test_cycle_that_leaves_the_band_once_is_a_failure_with_its_figures():
     assert failures[0]["left_at_us"] == pytest.approx(40 + 0.5 * 0.04 / 0.09, abs=0.01)
 
     # its settled error and wake, read in their windows, do not see it
-    assert measured["error"][1] == pytest.approx(0.01, rel=0.01)
-    assert measured["wake"][1] == pytest.approx(WAKE, rel=0.005)
+    assert measured["error"][1] == pytest.approx(0.01, rel=0.01, abs=0)
+    assert measured["wake"][1] == pytest.approx(WAKE, rel=0.005, abs=0)
 
 
 def test_cycles_that_never_enter_the_band_fail_every_one():
@@ -313,12 +313,12 @@ def fake_ngspice(log, raw=True):
 def test_set_run_measures_the_raw_file(tmp_path, monkeypatch):
     monkeypatch.setattr(duty.ngspice, "run", fake_ngspice("good.log"))
     measured = duty.run_set(CASE_FILES, "high_speed", CASE_SETTINGS, tmp_path, 2, CASE_TIMING)
-    assert measured["wake"] == pytest.approx([WAKE] * 2, rel=0.01)
-    assert measured["error"] == pytest.approx([0.01] * 2, rel=0.01)
-    assert measured["supply_awake"] == pytest.approx(1.001e-3, rel=0.002)
+    assert measured["wake"] == pytest.approx([WAKE] * 2, rel=0.01, abs=0)
+    assert measured["error"] == pytest.approx([0.01] * 2, rel=0.01, abs=0)
+    assert measured["supply_awake"] == pytest.approx(1.001e-3, rel=0.002, abs=0)
 
     # the falling edge's last 5 ns, from 0.5 mA down, add 1.25 pC to the 18 us of sleep
-    assert measured["supply_asleep"] == pytest.approx(1e-6 + 1.25e-12 / 17.995e-6, rel=0.002)
+    assert measured["supply_asleep"] == pytest.approx(1e-6 + 1.25e-12 / 17.995e-6, rel=0.002, abs=0)
     assert not (tmp_path / duty.RAW_FILE).exists()
 
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from sizing import ldo
+from sizing import cost, ldo
 
 NETLIST = """.subckt ldo_error_amp vin gnd vref fb tail gate vout
 XM3 mirror mirror vin vin sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29'
@@ -19,7 +19,8 @@ def figures(changes=None):
         "pair_headroom": 0.2, "pair_area_um2": 20, "load_area_um2": 40,
     }
     table = {corner: dict(base) for corner in ldo.LdoProblem().corners}
-    table[ldo.WAKE_CORNER].update(wake_us=3.5, inrush_ma=3.0)
+    for corner in table:
+        table[corner].update({name: 3.5 if name.startswith("wake") else 3.0 for name in ldo.wake_figures(corner)})
     table[ldo.LEAKAGE_CORNER].update(leak_ua=0.3)
     for (corner, name), value in (changes or {}).items():
         table[corner][name] = value
@@ -96,17 +97,67 @@ def test_leakage_constraint_sign_and_scale():
 
 def test_wake_is_a_figure_where_smaller_is_better():
     problem = ldo.LdoProblem()
-    objectives, _ = problem.score(figures({(ldo.WAKE_CORNER, "wake_us"): 4.5}))
+    objectives, _ = problem.score(figures({("ss_cold", "wake_us"): 4.5}))
     wake = next(term for term in objectives if term[0] == "wake")
     assert wake[1:4] == (4.5, 4.0, "max")
+    faster = cost.total(*problem.score(figures({("ss_cold", "wake_us"): 3.8})), problem.rho)
+    slower = cost.total(*problem.score(figures({("ss_cold", "wake_us"): 4.5})), problem.rho)
+    assert slower > faster
 
 
-def test_only_the_wake_and_leakage_corners_expect_their_figures():
+WAKE_PAIRS = [("tt", "wake_us"), ("ss_cold", "wake_us"), ("ff_hot", "wake_us"), ("ss_cold", "wake_high_supply_us")]
+
+
+@pytest.mark.parametrize("slow", WAKE_PAIRS)
+@pytest.mark.parametrize("order", [(4.6, 4.2), (4.2, 4.6)])
+def test_wake_is_the_worst_of_the_four_pairings_in_either_order(slow, order):
+    # the slow pairing at one value and another pairing at the other: the larger is scored either way
+    other = WAKE_PAIRS[(WAKE_PAIRS.index(slow) + 1) % len(WAKE_PAIRS)]
+    perf, _ = terms(ldo.LdoProblem(), figures({slow: order[0], other: order[1]}))
+    assert perf["wake"] == max(order)
+
+
+INRUSH_PAIRS = [(corner, name.replace("wake", "inrush").replace("_us", "_ma")) for corner, name in WAKE_PAIRS]
+
+
+@pytest.mark.parametrize("high", INRUSH_PAIRS)
+@pytest.mark.parametrize("order", [(5.5, 4.5), (4.5, 5.5)])
+def test_inrush_is_the_worst_of_the_four_pairings_in_either_order(high, order):
+    other = INRUSH_PAIRS[(INRUSH_PAIRS.index(high) + 1) % len(INRUSH_PAIRS)]
+    _, constraints = terms(ldo.LdoProblem(), figures({high: order[0], other: order[1]}))
+    assert math.isclose(constraints["inrush"], (max(order) - 5) / 5)
+
+
+@pytest.mark.parametrize("pair", INRUSH_PAIRS)
+def test_inrush_over_its_bound_costs_and_under_it_does_not(pair):
+    # 6 mA against the 5 mA bound at one pairing is g = +0.2; 2.5 mA at all four is g = -0.5
     problem = ldo.LdoProblem()
-    assert "wake_us" in problem.expected(ldo.WAKE_CORNER)
-    assert "wake_us" not in problem.expected("tt")
+    base = cost.total(*problem.score(figures()), problem.rho)
+    over = figures({pair: 6.0})
+    assert math.isclose(terms(problem, over)[1]["inrush"], 0.2)
+    assert cost.total(*problem.score(over), problem.rho) - base > 1.5
+
+    under = figures({item: 2.5 for item in INRUSH_PAIRS})
+    assert math.isclose(terms(problem, under)[1]["inrush"], -0.5)
+    assert cost.total(*problem.score(under), problem.rho) <= base
+
+
+def test_only_their_corners_expect_the_wake_and_leakage_figures():
+    problem = ldo.LdoProblem()
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert {"wake_us", "inrush_ma"} <= set(problem.expected(corner))
+    assert {"wake_high_supply_us", "inrush_high_supply_ma"} <= set(problem.expected("ss_cold"))
+    assert "wake_high_supply_us" not in problem.expected("tt")
+    for corner in ("ss_hot", "ss_cold_low_res"):
+        assert not any(name.startswith(("wake", "inrush")) for name in problem.expected(corner))
     assert "leak_ua" in problem.expected(ldo.LEAKAGE_CORNER)
-    assert "leak_ua" not in problem.expected(ldo.WAKE_CORNER)
+    assert "leak_ua" not in problem.expected("ss_cold")
+
+
+def test_score_without_a_wake_corner_fails():
+    problem = ldo.LdoProblem(corners=["ss_hot"])
+    with pytest.raises(ValueError, match="wake"):
+        problem.score({"ss_hot": figures()["ss_hot"]})
 
 
 def line(device, nodes, model, width, length, fingers):
@@ -125,7 +176,8 @@ CELLS = {
     "ldo_tail_copy": "\n".join([".subckt ldo_tail_copy vin gnd icopy gate vout tail level",
                                 line("XM1", "sense_drain gate vin vin", "pfet_01v8", 30, 0.18, 4), ".ends"]),
     "ldo_current_limit": "\n".join([".subckt ldo_current_limit vin gnd gate ilim vout",
-                                    line("XM1", "drain gate vin vin", "pfet_01v8", 27.3, 0.18, 2), ".ends"]),
+                                    line("XM1", "drain gate vin vin", "pfet_01v8", 27.3, 0.18, 2),
+                                    line("XM24", "probe_drain gate vin vin", "pfet_01v8", 7.5, 0.18, 1), ".ends"]),
 }
 
 
@@ -148,6 +200,11 @@ def test_pass_device_has_four_fingers_a_step_of_the_copy_ratio():
 def test_limiter_sense_keeps_its_ratio_to_the_pass_device():
     limiter = sized(pass_width=6000, pass_length=0.3)["ldo_current_limit"]
     assert "XM1 drain gate vin vin sky130_fd_pr__pfet_01v8 L=0.3 W=54.6 nf=2 " in limiter
+
+
+def test_limiter_probe_is_one_pass_finger():
+    limiter = sized(copy_ratio=80, pass_width=3200, pass_length=0.25)["ldo_current_limit"]
+    assert "XM24 probe_drain gate vin vin sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=1 " in limiter
 
 
 def test_miller_capacitor_takes_the_unit_count():

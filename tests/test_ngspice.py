@@ -164,8 +164,8 @@ def test_run_end_to_end(tmp_path):
     assert (tmp_path / "deck.log").read_text() == text
     figures = ngspice.read_figures(text, returncode, ["vout", "trise", "iin"])
     assert figures["vout"] == pytest.approx(divided(1.6, 1.0), rel=1e-6)
-    assert figures["iin"] == pytest.approx(1.6 / 3e3, rel=1e-6)
-    assert figures["trise"] == pytest.approx(0.5 / divided(1.6, 1.0) * 1e-6, rel=1e-3)
+    assert figures["iin"] == pytest.approx(1.6 / 3e3, rel=1e-6, abs=0)
+    assert figures["trise"] == pytest.approx(0.5 / divided(1.6, 1.0) * 1e-6, rel=1e-3, abs=0)
 
 
 def test_evaluator_with_two_workers(tmp_path):
@@ -194,7 +194,7 @@ def test_evaluator_with_two_workers(tmp_path):
     good = results[0]
     assert good.figures["low"]["vout"] == pytest.approx(divided(1.6, 1.0), rel=1e-6)
     assert good.figures["high"]["vout"] == pytest.approx(divided(1.95, 1.0), rel=1e-6)
-    assert good.figures["high"]["iin"] == pytest.approx(1.95 / 3e3, rel=1e-6)
+    assert good.figures["high"]["iin"] == pytest.approx(1.95 / 3e3, rel=1e-6, abs=0)
     expected_cost = (
         cost.objective(good.figures["low"]["vout"], 1.0, "min", 2.0)
         + cost.objective(good.figures["high"]["iin"], 1e-3, "max", 1.0)

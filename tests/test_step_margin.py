@@ -1,8 +1,11 @@
+import cmath
+import math
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "step_margin.py"
@@ -97,3 +100,37 @@ def test_unsettled_response_fails(tmp_path):
     code, stdout = run(path)
     assert code != 0
     assert "pm_deg" not in stdout
+
+
+def overdamped_step(path, zeta, amplitude, tau, slow_pole=1e7, span=3e-6):
+    """A closed loop of two real poles, the slower at slow_pole (1/s), with a slow doublet beside it, written
+    from its own closed form; returns the margin of its loop K / (s^2 + b s + c), K = A wn^2,
+    b = 2 zeta wn and c = (1 - A) wn^2."""
+    wn = slow_pole / (zeta - math.sqrt(zeta ** 2 - 1))
+    fast_pole = wn ** 2 / slow_pole
+    time = np.linspace(0, span, 3001)
+    two_poles = 1 - (fast_pole * np.exp(-slow_pole * time)
+                     - slow_pole * np.exp(-fast_pole * time)) / (fast_pole - slow_pole)
+    doublet = 1 - np.exp(-time / tau) if tau else 0
+    response = amplitude * two_poles + (1 - amplitude) * doublet
+    np.savetxt(path, np.column_stack((40e-6 + time, 1e-6 + 2e-6 * response)))
+
+    # the crossover from |L(jw)| = 1 as a quadratic in w^2, and the margin from the loop's phase there
+    gain, damping, pole_product = amplitude * wn ** 2, fast_pole + slow_pole, (1 - amplitude) * wn ** 2
+    squares = np.roots([1, damping ** 2 - 2 * pole_product, pole_product ** 2 - gain ** 2])
+    crossover = math.sqrt(max(root.real for root in squares if abs(root.imag) <= 1e-9 * abs(root)))
+    loop = gain / ((1j * crossover) ** 2 + 1j * damping * crossover + pole_product)
+    assert abs(abs(loop) - 1) < 1e-9
+    return 180 + math.degrees(cmath.phase(loop))
+
+
+# The limiter's loop reads overdamped. Each doublet here is five times slower than the slow pole, inside
+# the range in which the fit looks for a slow part (from three half-rise times); nearer the pole the fit
+# cannot tell the two apart.
+@pytest.mark.parametrize("zeta, amplitude, tau", [(1.2, 1.0, 0), (1.5, 0.7, 0.5e-6), (2.0, 0.85, 0.5e-6)])
+def test_overdamped_step_gives_its_closed_form_margin(tmp_path, zeta, amplitude, tau):
+    path = tmp_path / "overdamped.txt"
+    expected = overdamped_step(path, zeta, amplitude, tau)
+    code, stdout = run(path)
+    assert code == 0
+    assert margin_of(stdout) == pytest.approx(expected, rel=0, abs=1.0)
