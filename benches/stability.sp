@@ -27,14 +27,28 @@ iinject 0 amplifier_input dc 0 ac 0
 vtail amplifier_tail tail 0
 .csparam supply_volts = {vdd}
 
+* Each operating point starts from the staircase's settled state on the regulator's nets, which the
+* control block sets case by case, because from the default start high speed at 2 mA fails gmin and
+* source stepping at sf, -40 C and 1.6 V.
+.param start_vin=0 start_vref=0 start_en=0 start_vout=0 start_divider=0 start_amplifier_input=0
++ start_gate=0 start_amplifier_tail=0 start_tail=0 start_enb=0 start_hold=0 start_iamp=0 start_ilim=0
++ start_iboost=0 start_icopy=0 start_level=0
+.nodeset v(vin)={start_vin} v(vref)={start_vref} v(en)={start_en} v(vout)={start_vout}
++ v(divider)={start_divider} v(amplifier_input)={start_amplifier_input} v(gate)={start_gate}
++ v(amplifier_tail)={start_amplifier_tail} v(tail)={start_tail} v(xdut.enb)={start_enb}
++ v(xdut.hold)={start_hold} v(xdut.iamp)={start_iamp} v(xdut.ilim)={start_ilim}
++ v(xdut.iboost)={start_iboost} v(xdut.icopy)={start_icopy} v(xdut.level)={start_level}
+
 .control
-save v(vout) v(divider) v(amplifier_input) i(vinject) i(vtail)
+save v(vout) v(divider) v(amplifier_input) i(vinject) i(vtail) v(vin) v(vref) v(en) v(gate) v(amplifier_tail)
++ v(tail) v(xdut.enb) v(xdut.hold) v(xdut.iamp) v(xdut.ilim) v(xdut.iboost) v(xdut.icopy) v(xdut.level)
 
 * cases: load in mA, mode, and the staircase's time at which the transient has settled at that load;
-* the last is high speed at no load, reported only, with no settled reading
+* the last is high speed at no load, reported only, with no settled reading, and it starts from low
+* power's settled state at no load
 compose load_table values 2 1 0.5 0.1 0.5 0.1 0 0
 compose mode_table values 1 1 1 1 0 0 0 1
-compose settled_table values 24u 39u 54u 69u 94u 109u 169u 0
+compose settled_table values 24u 39u 54u 69u 94u 109u 169u 169u
 
 * tail current of a transient that starts with the supply and en, at each case
 tran 20n 170u
@@ -47,13 +61,26 @@ end
 set transient = $curplot
 
 * one operating point and two ac runs a case
-alter vsupply dc = $&supply_volts
-alter ven dc = $&supply_volts
 set worst_tail_error = 0
 set pm_hs = 1000
 set pm_lp = 1000
 set voided = 0
 foreach case 0 1 2 3 4 5 6 7
+  * start from the settled state
+  setplot $transient
+  let at_time = settled_table[$case]
+  foreach net vin vref en vout divider amplifier_input gate amplifier_tail tail
+    meas tran start_value find v($net) at=$&at_time
+    alterparam start_$net = $&start_value
+  end
+  foreach net enb hold iamp ilim iboost icopy level
+    meas tran start_value find v(xdut.$net) at=$&at_time
+    alterparam start_$net = $&start_value
+  end
+  reset
+  alter vsupply dc = $&supply_volts
+  alter ven dc = $&supply_volts
+
   let load_ma = load_table[$case]
   let mode_flag = mode_table[$case]
   let mode_volts = mode_flag * supply_volts
@@ -61,6 +88,14 @@ foreach case 0 1 2 3 4 5 6 7
   set mode_now = "$&mode_flag"
   alter vload dc = $load_now
   alter vmode dc = $&mode_volts
+
+  * ngspice's fallback for an operating point that fails is a transient from each source's value at
+  * time zero, so the ramps are made flat at the case's values, and the fallback runs 100 us to settle
+  alter @vsupply[pwl] = [ 0 $&supply_volts 1 $&supply_volts ]
+  alter @ven[pwl] = [ 0 $&supply_volts 1 $&supply_volts ]
+  alter @vload[pwl] = [ 0 $load_now 1 $load_now ]
+  alter @vmode[pwl] = [ 0 $&mode_volts 1 $&mode_volts ]
+  optran 1 1 1 100n 100u 0
   op
   let tail_op = i(vtail)
   set tail_now = "$&tail_op"
