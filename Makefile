@@ -5,10 +5,22 @@ PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN = ldo_error_amp ldo_mode_mirror
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
+VENV = build/venv
 
-# sizing counts: one evaluation of five corners took 17.3 s on one core, so 48 x 20 ends within 45 minutes on eight
+# Debian's python3 refuses pip outside a virtual environment, so the packages live in one under build;
+# its bin comes first on the path, so that every python3 below and those of signoff's benches run it
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# xschem keeps a .xschem folder in HOME, so a user without a writable one gets a home under build
+ifneq ($(shell test -w "$(HOME)" && echo writable),writable)
+export HOME := $(CURDIR)/build/home
+endif
+
+# sizing counts: one evaluation of five corners with the wake-up at four pairings took 63.6 s on one core of
+# a shared machine, where the deck that scored the wake-up at ss_cold alone took 45.1 s beside it and 17.3 s
+# on a quiet one, so about 24.4 s quiet; 40 x 20 (800 evaluations at most) ends within 41 minutes on eight
 SIZING_SEED = 2026
-SIZING_POPULATION = 48
+SIZING_POPULATION = 40
 SIZING_GENERATIONS = 20
 SIZING_WORKERS = 8
 
@@ -33,8 +45,14 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-setup:
-	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+setup: $(VENV)/installed
+
+# the environment is made afresh, so that python3 here is the machine's and a failed install is redone
+$(VENV)/installed:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+	touch $@
 
 test: setup netlists layouts
 	python3 -m pytest -q tests
@@ -64,12 +82,16 @@ pictures: layouts
 	$(PYTHON_EXE) doc/layout_pictures.py build/layout/ldo_mode_mirror.gds doc/ldo_mode_mirror_layout.png
 
 # datasheet curves under doc/, from named simulation runs
-curves: netlists layouts
-	python3 -m pip install --quiet --disable-pip-version-check matplotlib numpy
+curves: setup netlists layouts
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 doc/curves.py
 
-# the fitted model through 1000 wake and sleep cycles in each mode at one corner, outside CI
+# The fitted model through 1000 wake and sleep cycles in each mode at one corner, and the first two
+# cycles of each on the transistors beside it, outside CI. The record needs the fitted model, not the
+# model's rows, so a row that misses does not stop it; a fit that fails leaves no model, since
+# signoff empties the bench's folder first, and model.duty then stops.
 duty-record: DUTY_CORNER ?= tt
 duty-record: setup netlists layouts
-	signoff sim signoff/ldo.toml model --corner $(DUTY_CORNER)
+	-signoff sim signoff/ldo.toml model --corner $(DUTY_CORNER)
 	python3 -m model.duty $(DUTY_CORNER)
+	python3 -m model.duty $(DUTY_CORNER) --transistors

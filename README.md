@@ -205,8 +205,12 @@ connection is left off the layout (tests/faults/error_amp_diode_open.patch), whi
 ## Use
 
 The machine must have ngspice, xschem, Magic, netgen, KLayout and signoff on its path and the SKY130
-kit under PDK_ROOT, and openvaf for the model. The Python packages numpy and pytest come from PyPI,
-and matplotlib too for the curves.
+kit under PDK_ROOT, openvaf for the model, and the Debian packages make, patch (with which the
+sign-off plants its faults) and python3-venv. From a clean clone, each of the two commands below does
+the whole set-up: the Makefile makes a virtual environment in build/venv with numpy and pytest from
+PyPI (matplotlib too for the curves) and puts its bin first on the path of everything it runs, so
+that the tests, the sizing, the curves, the duty record and the sign-off's Python benches all run
+its python3. A user without a writable HOME gets one in build/home, where xschem keeps its settings.
 
     make signoff    # netlists the leaf cells, draws the layouts and runs the three sign-offs
     make test       # the same build, then the tests
@@ -218,7 +222,8 @@ klayout Python module, in PYTHON_EXE). `make curves` reruns the benches that the
 come from and redraws them under doc/. `make duty-record` fits the model at tt (DUTY_CORNER chooses
 another corner) and records its long duty cycles in runs/duty_record. `python3 runs/mim_coupling/run.py`
 reruns the margins without the MIM array's spurious coupling. `bash .ci/run` is what CI runs: the
-build, the tests, every configuration in signoff/, and the pending list.
+build, the tests, every configuration in signoff/, and the pending list. It installs make, patch and
+python3-venv with apt-get where they are missing, and runs with an empty HOME.
 
 | Folder | Holds |
 |---|---|
