@@ -30,7 +30,7 @@ T {M26 on R5: five units of M5, so probe_out rises above about 2.4 mA of pass cu
 T {M35, M36 on R6: the probe's own cascode bias as M3 and M6, since the sense's turn-on kicks cascode_gate} 2360 -240 0 0 0.2 0.2 {}
 T {M31, M32: vout_low is high while vout is under the Vt of M31, in a short and on wake-up} 2360 -300 0 0 0.2 0.2 {}
 T {M27 to M30: NOR of probe_out and vout_low, then an inverter: enable} 2360 -285 0 0 0.2 0.2 {}
-T {M21, M22: transmission gate from gate to the sense's gate; M23 holds it at vin when off,} 2360 -270 0 0 0.2 0.2 {}
+T {M22: lvt switch from gate to the sense's gate, on with 0.8 V or more of gate drive at the trip; M23 holds it at vin when off,} 2360 -270 0 0 0.2 0.2 {}
 T {so the sense carries nothing to ground below about 2.4 mA} 2360 -255 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 530 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=vin}
@@ -462,25 +462,7 @@ C {parax_cap.sym} 720 600 0 0 {name=C13 gnd=gnd value=4f m=1}
 C {lab_pin.sym} 720 590 0 0 {name=l917 lab=fold_drain}
 C {parax_cap.sym} 780 600 0 0 {name=C14 gnd=gnd value=4f m=1}
 C {lab_pin.sym} 780 590 0 0 {name=l918 lab=fold_source}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -160 0 0 {name=M21
-W=4
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 -190 0 1 {name=l901 lab=gate}
-C {lab_pin.sym} 2420 -160 0 1 {name=l902 lab=vin}
-C {lab_pin.sym} 2380 -160 0 0 {name=l903 lab=enable_bar}
-C {lab_pin.sym} 2420 -130 0 1 {name=l904 lab=sense_gate}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 80 0 0 {name=M22
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 80 0 0 {name=M22
 W=2
 L=0.15
 nf=1
@@ -491,7 +473,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2420 50 0 1 {name=l905 lab=sense_gate}

@@ -9,11 +9,11 @@ T {M3, M4: lvt pair at 1 uA, M3 sixteen units of M4, so fb must come within abou
 T {That built-in offset is 120 mV at the output, beyond every static error of the loop.} -40 -250 0 0 0.2 0.2 {}
 T {M5 to M10: mirrors of a symmetric OTA, so detect swings from rail to rail} -40 -230 0 0 0.2 0.2 {}
 T {release} 760 -300 0 0 0.3 0.3 {}
-T {M11, M12: 3 uA into level against a quarter of the tail copy, so level falls once the pass device carries about 1.3 mA} 760 -270 0 0 0.2 0.2 {}
+T {M11, M12: 1 uA into level against a quarter of the tail copy, so level falls once the pass device carries about 0.4 mA} 760 -270 0 0 0.2 0.2 {}
 T {M13, M14: long inverter, little crossing current while level moves} 760 -250 0 0 0.2 0.2 {}
 T {sink} 1360 -300 0 0 0.3 0.3 {}
 T {M15 to M20: on = NOR of detect, enb and conducting} 1360 -270 0 0 0.2 0.2 {}
-T {M22: 22 units of M1, the 22 uA that slews the gate, behind the switch M21} 1360 -250 0 0 0.2 0.2 {}
+T {M22: 33 units of M1, the 33 uA that slews the gate, behind the switch M21} 1360 -250 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 830 0 0 0.2 0.2 {}
 C {iopin.sym} -260 -200 0 0 {name=p1 lab=vin}
 C {iopin.sym} -260 -170 0 0 {name=p2 lab=gnd}
@@ -240,9 +240,9 @@ C {lab_pin.sym} 780 200 0 0 {name=l46 lab=iboost}
 C {lab_pin.sym} 820 200 0 1 {name=l47 lab=gnd}
 C {lab_pin.sym} 820 230 0 1 {name=l48 lab=gnd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M12
-W=6
+W=2
 L=1
-nf=3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -420,9 +420,9 @@ C {lab_pin.sym} 1780 0 0 0 {name=l86 lab=on}
 C {lab_pin.sym} 1820 0 0 1 {name=l87 lab=gnd}
 C {lab_pin.sym} 1820 30 0 1 {name=l88 lab=sink}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M22
-W=44
+W=66
 L=1
-nf=22
+nf=33
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

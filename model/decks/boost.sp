@@ -56,7 +56,7 @@ let sink = -i(vgate)
 wrdata boost_feedback_fine sink
 
 alter vfeedback dc = 0.5
-dc vlevel_setting 0 3 0.02
+dc vlevel_setting 0 8 0.02
 let sink = -i(vgate)
 wrdata boost_level sink
 let half_sink = 0.5 * sink[0]
