@@ -391,3 +391,82 @@ The limiter's first redraw took pfet_01v8_lvt for its cascode, for headroom at s
 The specification names pfet_01v8 and no low-threshold PMOS, so the cascode is pfet_01v8 in wells
 on its sources. Its trip then read 3.90, 3.44 and 4.55 mA at tt, ss_cold and ff_hot, with a sigma of
 2.8 to 3.4 % over 20 samples.
+
+Operating points of the ac benches at sf and -40 C
+--------------------------------------------------
+
+At sf, -40 C and 1.6 V the operating point of high speed at 2 mA in the stability bench failed from
+ngspice's default start at every res and cap corner, and so did the psrr bench's with res and cap
+low. Newton, gmin stepping and source stepping all failed, and ngspice's transient fallback took the
+sources' values at time zero, when the benches' ramps hold the supply and en at 0 V. The tail read
+1.7 to 2.7 uA against about 17 uA settled, and both benches voided their figures. Each bench now
+reads the regulator's pins and block nets from its transient at each case's settled time and sets
+them as nodesets, through parameters and a reset, before the operating point; high speed at no load,
+which has no settled time of its own, starts from low power's. Without vin among the nodesets the
+psrr bench still failed with res and cap high. Should an operating point fail all the same, the
+benches have made their ramps flat at the case's values and let the fallback run 100 us, so that it
+settles the powered regulator; alone, that fallback read the PSRR with res and cap low within
+0.001 dB of the figure from the nodesets. The figures at tt did not move, and at sf, -40 C, 1.6 V
+the high-speed margin reads 66.6 to 67.6 degrees and the PSRR 40.1 to 41.2 dB over res and cap low,
+typical and high.
+
+The limiter's reference at -40 C
+--------------------------------
+
+The limiter's reference ilim came up 4.3 us after en at ss, -40 C and 1.95 V, and 3.6 us at tt,
+-40 C and 1.95 V. Its output devices M35 and M15 share a gate line of 224 um2 that en low holds at
+vin, and only the PTAT part of the sum, a quarter of the core's current, pulled it down. Until ilim
+arrived the trip sink carried nothing, so the limiter read every sense current as excess, and its
+pull-up sourced 22 to 25 uA into the gate against the gate boost's 22 uA and held the pass device at
+0.3 mA for 3 us. The wake-up took 6.26 us. The bias now kicks the gate line down, with a peak of 10
+to 34 uA, while the sum node ilim_sum is low, which it is until M35 carries more than the CTAT part,
+and en low holds ilim_sum at gnd so that every wake-up starts the kick. ilim is up within 0.05 to
+0.46 us of en at the three corners and supplies. The limiter's pull-up is also bounded by M18, a
+device at the reference stack's gate, so that it carries nothing while ilim is not up.
+
+The limiter in a short
+----------------------
+
+With 1 ohm from vout to ground the limiter held 5.16, 5.50 and 6.18 mA at ss_cold, tt and ff_hot.
+The cascode that holds the sense drain at vout takes its gate from a diode under vout, and with vout
+at 0 V that gate sits at gnd and the sense drain at the cascode's Vsg, 0.96 to 1.16 V. The sense
+device then has 0.6 to 1 V less drain voltage than the pass device, and at L 0.25 um it reads 1/37
+to 1/42 instead of 1/29.5. A sense drain that follows vout to 0 V needs a node below gnd for the
+cascode's gate, or a sense resistor into vout, whose comparator must work from 0 to 1.35 V at a
+1.6 V supply and gives a current gain of about gm R, near 0.02, against the present mirror's 4. The
+trip therefore folds back instead. 44 of the 128 units of the trip sink sit behind an lvt cascode
+whose gate is vout, so below about 0.6 V at vout the trip falls to 84/128 of its value, which makes
+up for the sense's low reading. The short now settles at 3.6 to 4.3 mA. The fold does not bind during
+the wake-up, whose current stays near 3 mA.
+
+Strength of the gate boost
+--------------------------
+
+With the limiter waiting for its reference, the wake-up read 4.03 us at ss_cold and 1.6 V. The gate
+boost slewed the gate by about 1 V on 22 uA for 1.2 us before the pass device conducted, and let go
+at about 0.4 mA, after which the ramp ran on the copy of the pass current. A release at about 1.3 mA
+cut the wake-up to 3.04 us, but with no load and a 1 us supply ramp the pass current at the release
+carried the output to 1.37 V, over the 1.35 V of the row vout_peak, and a release at about 0.9 mA
+still reached 1.342 V at sf, 85 C, 1.95 V. The release therefore stays at about 0.4 mA and the sink
+grows to 33 uA, which shortens the gate's slew instead. The wake-up reads 3.56 us at ss_cold and
+1.6 V, and the output's peak on the fast ramp 1.290 to 1.317 V at tt, ff_hot and sf, 85 C, 1.95 V.
+
+Ground current at full load
+---------------------------
+
+In high speed at 2 mA the ground current was 123.6 uA at tt, 68 uA of it the limiter's sense at
+1/29.5, which carries its copy of the pass current to ground whether or not the limiter is near its
+trip. A smaller ratio or the tail copy's four-finger sense would carry less, but runs/sense_ratio
+shows their mismatch at 3.5 mA (3.65 % and 4.06 % at ss_cold against 2.79 % for sixteen fingers),
+which with the rest of the limiter puts the trip's sigma over 4 %, and eight fingers would save only
+34 uA. The sense is therefore switched off below about 2.4 mA instead. A one-finger probe (1/472) on
+its own cascode is compared with five units of the trip sink, and the sense's gate follows the pass
+gate through an lvt switch while the probe reads more, or while vout is under the Vt of an lvt
+device, as in a short or on wake-up; otherwise it sits at vin. The probe first shared the limiter's
+cascode gate, and the sense's turn-on kicked that node up by 0.8 V, which starved the probe and
+switched the sense off again, so the probe has a cascode bias of its own. A complementary pair as
+the switch kept the operating point from converging at ss_cold, where gmin and source stepping both
+failed and bias_start's operating point from zero fell into the zero-current state; one lvt device
+passes the gate, which lies 0.8 V or more under vin whenever the sense is on, and converges. At tt
+the ground current at 2 mA is now 62.6 uA and at 0.5 mA 33.5 uA, and the quiescent current in low
+power grows by 1.2 uA for the probe's bias.
