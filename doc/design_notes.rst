@@ -381,8 +381,8 @@ large devices for matching, and that sum reaches half its current 2.4 us after t
 tt. During that time the limiter reads any pass current as excess and pulls the gate up with up to
 31 uA against the gate boost's 22 uA, from 5.95 to 7.67 us in benches/wake.sp at tt (en at 5 us). The
 wake-up grew from 3.18 to 4.44 us at tt and from 2.40 to 3.15 us at ff_hot, and ss_cold stayed at
-4.07 us, so every corner still meets 5 us. A start-up path for the limiter's reference is the fix,
-and it is not built yet.
+4.07 us, so every corner still meets 5 us. At -40 C with a high supply it did not (The limiter's
+reference at -40 C, below), where the start-up kick of the reference is described.
 
 Device list of the limiter
 --------------------------

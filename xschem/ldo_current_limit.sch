@@ -26,12 +26,15 @@ T {M18: one unit at the stack's gate without its resistor, 18 to 22 uA, so the p
 T {under 90 uA and carries nothing while ilim is not up.} 1760 -205 0 0 0.2 0.2 {}
 T {sense enable} 2360 -360 0 0 0.3 0.3 {}
 T {M24: probe of one pass finger, 1/472; M25: five units of M35 hold its drain at vout} 2360 -330 0 0 0.2 0.2 {}
-T {M26 on R5: five units of M5, so probe_out rises above about 2.4 mA of pass current} 2360 -315 0 0 0.2 0.2 {}
+T {M26 on R5: five units of M5, and M37 on R7 half a unit more while the sense is off (M38), so the} 2360 -315 0 0 0.2 0.2 {}
+T {sense turns on above about 2.7 mA and off below about 2.45 mA at tt, clear of the 2 mA load} 2360 -307 0 0 0.2 0.2 {}
+T {Cprobe: 1.9 pF on probe_out, so the gate charge that the sense takes as it turns on, which} 2360 -225 0 0 0.2 0.2 {}
+T {dips the pass current for a few hundred ns, cannot turn it off again} 2360 -215 0 0 0.2 0.2 {}
 T {M35, M36 on R6: the probe's own cascode bias as M3 and M6, since the sense's turn-on kicks cascode_gate} 2360 -240 0 0 0.2 0.2 {}
 T {M31, M32: vout_low is high while vout is under the Vt of M31, in a short and on wake-up} 2360 -300 0 0 0.2 0.2 {}
 T {M27 to M30: NOR of probe_out and vout_low, then an inverter: enable} 2360 -285 0 0 0.2 0.2 {}
 T {M22: lvt switch from gate to the sense's gate, on with 0.8 V or more of gate drive at the trip; M23 holds it at vin when off,} 2360 -270 0 0 0.2 0.2 {}
-T {so the sense carries nothing to ground below about 2.4 mA} 2360 -255 0 0 0.2 0.2 {}
+T {so the sense carries nothing to ground at 2 mA} 2360 -255 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 530 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=vin}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=gnd}
@@ -770,3 +773,55 @@ C {parax_cap.sym} 1320 600 0 0 {name=C23 gnd=gnd value=3f m=1}
 C {lab_pin.sym} 1320 590 0 0 {name=l912 lab=probe_cascode_gate}
 C {parax_cap.sym} 1380 600 0 0 {name=C24 gnd=gnd value=2f m=1}
 C {lab_pin.sym} 1380 590 0 0 {name=l913 lab=probe_bias_source}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 -160 0 0 {name=M37
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4420 -190 0 1 {name=l901 lab=hysteresis_drain}
+C {lab_pin.sym} 4420 -160 0 1 {name=l902 lab=gnd}
+C {lab_pin.sym} 4380 -160 0 0 {name=l903 lab=ilim}
+C {lab_pin.sym} 4420 -130 0 1 {name=l904 lab=hysteresis_source}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 80 0 0 {name=M38
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4420 50 0 1 {name=l905 lab=probe_out}
+C {lab_pin.sym} 4420 80 0 1 {name=l906 lab=gnd}
+C {lab_pin.sym} 4380 80 0 0 {name=l907 lab=enable_bar}
+C {lab_pin.sym} 4420 110 0 1 {name=l908 lab=hysteresis_drain}
+C {sky130_fd_pr/res_high_po.sym} 4400 320 0 0 {name=R7
+W=0.35
+L=349.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4400 290 0 0 {name=l909 lab=hysteresis_source}
+C {lab_pin.sym} 4380 320 0 0 {name=l910 lab=gnd}
+C {lab_pin.sym} 4400 350 0 0 {name=l911 lab=gnd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 80 0 0 {name=Cprobe model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4600 50 0 0 {name=l912 lab=probe_out}
+C {lab_pin.sym} 4600 110 0 0 {name=l913 lab=gnd}
+C {parax_cap.sym} 1440 600 0 0 {name=C25 gnd=gnd value=2f m=1}
+C {lab_pin.sym} 1440 590 0 0 {name=l914 lab=hysteresis_drain}
+C {parax_cap.sym} 1500 600 0 0 {name=C26 gnd=gnd value=2f m=1}
+C {lab_pin.sym} 1500 590 0 0 {name=l915 lab=hysteresis_source}

@@ -13,7 +13,9 @@ the output to the pass gate. The first stage's tail is a floor that the mode pin
 speed, 0.13 uA in low power) plus a copy of the pass current at 1/118, clamped near 22 uA. The copy
 moves the loop's unity-gain frequency with the output pole, which follows the pass current, so one
 loop keeps its phase margin from no load to 2 mA and its PSRR at full load. A gate boost, outside the
-small-signal loop, sinks 22 uA from the pass gate on wake-up until the pass device conducts.
+small-signal loop, sinks 33 uA from the pass gate on wake-up until the pass device conducts. The
+current limiter waits for its own reference, which the bias kicks up within 0.5 us of en, folds its
+trip back when the output is shorted, and switches its sense off below about 2.4 mA.
 
 ```
             en                          mode                      vref
@@ -27,7 +29,7 @@ small-signal loop, sinks 22 uA from the pass gate on wake-up until the pass devi
                |  |  +--icopy--> ldo_tail_copy ---+ copy of the pass       |          |
                |  |                  | level        current                |          |
                |  +----iboost--> ldo_gate_boost <-- fb, vref               |          |
-               |                     | sinks 22 uA from gate on wake-up    |          |
+               |                     | sinks 33 uA from gate on wake-up    |          |
                +-------ilim----> ldo_current_limit --> pulls gate up       |          |
                                                                            |          v
                                           vout <--------------------- ldo_pass <--- gate
@@ -62,14 +64,14 @@ low power must be slower than 1 us (see Not met).
 
 | Cell | Source | Function |
 |---|---|---|
-| ldo_bias | xschem/ldo_bias.sch | beta multiplier with a level-sensing start-up, and a flat 1 uA current (PTAT plus CTAT, scaling as 1/R) into iamp, iboost and icopy, and the limiter's own reference ilim, a sum of a CTAT and a PTAT part |
+| ldo_bias | xschem/ldo_bias.sch | beta multiplier with a level-sensing start-up, and a flat 1 uA current (PTAT plus CTAT, scaling as 1/R) into iamp, iboost and icopy, and the limiter's own reference ilim, a sum of a CTAT and a PTAT part, whose gate line a level-sensed kick pulls down while the sum is low, so that ilim is up within 0.5 us of en |
 | ldo_mode_mirror | xschem/ldo_mode_mirror.sch, layout/ldo_mode_mirror.tcl | NMOS mirror from iamp in units of one 8 um by 1 um finger: the diode one unit, the low-power leg eight in series (1/8, always on), the high-speed leg one unit switched in by mode |
 | ldo_tail_copy | xschem/ldo_tail_copy.sch | sense PMOS of four pass-device fingers (1/118), its drain held at vout by a common-gate PMOS, and an NMOS mirror that adds the copy to the tail, both sides on 24 uA clamps; a quarter of the copy is the level for the gate boost |
 | ldo_error_amp | xschem/ldo_error_amp.sch, layout/ldo_error_amp.tcl | lvt pair, PMOS mirror load and the 18.6 pF Miller capacitor of ten MIM units |
 | ldo_pass | xschem/ldo_pass.sch | pfet_01v8 of 2090 um at 0.25 um in 472 fingers, the divider of four 40 kOhm res_high_po units, and Cff of 0.4 pF across the upper unit |
-| ldo_gate_boost | xschem/ldo_gate_boost.sch | level detector (an lvt pair with a built-in offset of about 90 mV at fb) and a release on the copy's level: while fb is low and the pass device carries less than about 0.4 mA, 22 uA is sunk from the gate |
+| ldo_gate_boost | xschem/ldo_gate_boost.sch | level detector (an lvt pair with a built-in offset of about 90 mV at fb) and a release on the copy's level: while fb is low and the pass device carries less than about 0.4 mA, 33 uA is sunk from the gate |
 | ldo_enable_clamp | xschem/ldo_enable_clamp.sch | enb inverter, and two PMOS that hold the gate at vin while en or hold is low |
-| ldo_current_limit | xschem/ldo_current_limit.sch | sense device at 1/29.5 of the pass device at its length, cascoded to vout, compared with 130 units of ilim on a resistor-degenerated sink, pulls the gate up above 3.4 to 4.6 mA |
+| ldo_current_limit | xschem/ldo_current_limit.sch | sense device at 1/29.5 of the pass device at its length, cascoded to vout, compared with 128 units of ilim on a resistor-degenerated sink, pulls the gate up above 3.2 to 4.7 mA with a pull-up bounded by ilim; 44 of the units fold away below about 0.6 V at vout, so a short settles at 3.6 to 4.3 mA; a one-finger probe switches the sense's gate to the pass gate above about 2.4 mA, in a short and on wake-up, and to vin otherwise |
 | ldo | spice/ldo.spice | top level, hand-written SPICE, with the estimated wire loads between the blocks |
 
 The leaf schematics are xschem files written as text. The cells that stay schematic carry estimated
