@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +16,7 @@ DECKS = ROOT / "model" / "decks"
 VERILOG_A = ROOT / "model" / "ldo.va"
 LOAD_STEP = ROOT / "benches" / "load_step.sp"
 WAKE = ROOT / "benches" / "wake.sp"
+TOP_LEVEL = ROOT / "spice" / "ldo.spice"
 TOP_LEVEL_INCLUDE = ".include spice/ldo.spice"
 MODEL_NAME = "ldo_fitted"
 
@@ -133,6 +135,16 @@ def characterise_pass(corner):
     for mode, load in MID_LOAD.items():
         gate_volts[mode] = vdd - float(np.interp(math.log(load), np.log(current[read][order]), drive[read][order]))
     return parameters, gate_volts, pass_fit_error
+
+
+def characterise_gate_capacitance(corner, pass_parameters, gate_volts):
+    """The pass device's gate-source capacitance against gate drive, from the pass run's table of the
+    gate's capacitance, which characterise_pass leaves behind, through the value at the middle load."""
+    drive, total = read_pairs(corner["folder"] / "pass" / "pass_gate_capacitance", 1, least_rows=6)
+    if np.any(np.diff(drive) <= 0):
+        raise BenchError("the pass run's gate capacitance is not tabled against a rising drive")
+    return fit.fit_gate_capacitance(drive, total, pass_parameters["pass_gate_drain_cap"],
+                                    pass_parameters["pass_gate_source_cap"], corner["vdd"] - gate_volts["high"])
 
 
 def characterise_copy(corner, pass_parameters, thermal):
@@ -267,10 +279,30 @@ def characterise_amplifier(corner, gate_volts, copies, thermal):
     return parameters, pair_fit_error
 
 
+def wire_load(net, top_level=TOP_LEVEL):
+    """The top level's estimated wire load on net, in farads, from its line cwire_NET NET gnd VALUE."""
+    path = Path(top_level)
+    if not path.is_file():
+        raise BenchError(f"missing top level {path.name}")
+    units = {"f": 1e-15, "p": 1e-12}
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower() == f"cwire_{net}" and words[1:3] == [net, "gnd"]:
+            match = re.fullmatch(r"([0-9.]+)([fp])", words[3].lower())
+            if not match:
+                raise BenchError(f"{path.name}: garbled wire load {line.strip()!r}")
+            found.append(float(match.group(1)) * units[match.group(2)])
+    if len(found) != 1:
+        raise BenchError(f"{path.name} has {len(found)} wire loads on {net}, not one")
+    return found[0]
+
+
 def characterise_boost(corner, gate_volts, start_delay):
     folder = corner["folder"] / "boost"
     includes = [corner["header"], corner["netlist"]]
-    figures = simulate(prepared(DECKS / "boost.sp", includes, {"gate_volts": gate_volts}), folder,
+    figures = simulate(prepared(DECKS / "boost.sp", includes,
+                                {"gate_volts": gate_volts, "level_wire_cap": wire_load("level")}), folder,
                        ["boost_start", "release_time", "boost_supply_current"])
 
     # sink against fb, and its release against the level current, which the deck sweeps in uA
@@ -296,6 +328,66 @@ def characterise_boost(corner, gate_volts, start_delay):
         "boost_share": fit.share_at(figures["boost_start"], start_delay),
         "boost_supply_current": figures["boost_supply_current"],
     }
+
+
+def level_steps(corner):
+    """The boost run's steps of the level current, which characterise_boost leaves behind: time, sink,
+    level voltage and level setting, cut into the step up and the step back, each timed from where the
+    setting has reached its new value."""
+    time, sink, level, setting = read_pairs(corner["folder"] / "boost" / "boost_level_steps", 3)
+    high, low = float(setting.max()), float(setting[-1])
+    if high <= 0 or not 0 < low < high or setting[0] != 0:
+        raise BenchError("the boost run's level setting does not step up from none and back part of the way")
+    band = 1e-3 * high
+    up = int(np.argmax(setting >= high - band))
+    back = up + int(np.argmax(setting[up:] <= low + band))
+    leaving = up + int(np.argmax(setting[up:] < high - band))
+    if np.any(setting[leaving:back] > high) or np.any(np.abs(setting[back:] - low) > band):
+        raise BenchError("the boost run's level setting does not step back once and stay there")
+    step_up = (time[up:back] - time[up], sink[up:back], level[up:back], float(level[up - 1]))
+    step_back = (time[back:] - time[back], sink[back:], level[back:])
+    return step_up, step_back
+
+
+def characterise_level(corner, boost):
+    """The boost's level switch from the boost run: its threshold and width on the level voltage, the
+    level node's capacitance in the loop, the switch's lag, and the kick that each edge of the sink
+    couples into iboost, which moves the sink and the level's own source together.
+
+    The step up to twice the release pulls the node down on an excess of one release current, so the
+    time to the threshold gives the capacitance and the rest of the release time the lag through which
+    the switch sees the level. The step back lets the node rise and the boost turn on with its bump.
+    """
+    folder = corner["folder"] / "boost"
+    _, sink = read_pairs(folder / "boost_level_fine", 1)
+    _, level = read_pairs(folder / "boost_level_node", 1)
+    if len(sink) != len(level):
+        raise BenchError("the level sweep's sink and voltage have different lengths")
+    top = boost["boost_current"]
+    threshold, width = fit.level_switch_point(level, sink, top)
+
+    (time, sink, level, before), (back_time, back_sink, _) = level_steps(corner)
+    crossed = fit.first_time_below(time, level, threshold, 0.0)
+    released = fit.first_time_below(time, sink, 0.5 * top, 0.0)
+    if before <= threshold or released <= crossed:
+        raise BenchError(f"the level stepped from {before:.4g} V crosses its threshold of {threshold:.4g} V "
+                         f"at {crossed:.4g} s, after the release at {released:.4g} s")
+    level_cap = boost["boost_release"] * crossed / (before - threshold)
+
+    # the bump at the turn-on: its peak over the settled sink, and the charge that it adds from half-way on
+    settled = float(back_sink[-1])
+    if abs(settled / top - 1) > 0.02:
+        raise BenchError(f"the boost settles at {settled:.4g} A after the step back, not at {top:.4g} A")
+    on = np.nonzero(back_sink >= 0.5 * settled)[0]
+    if len(on) == 0 or on[0] == 0:
+        raise BenchError("the boost does not turn on again after the step back")
+    peak = float(back_sink.max()) / settled
+    charge = float(np.trapezoid(back_sink[on[0]:] / settled - 1, back_time[on[0]:]))
+
+    kick, kick_lag = fit.fit_kick(peak, charge)
+    delay = fit.fit_release_delay(crossed, released)
+    return {"level_threshold": threshold, "level_width": width, "level_cap": level_cap,
+            "release_delay": delay, "kick": kick, "kick_lag": kick_lag}
 
 
 def characterise_limit(corner, tail, divider_resistance):
@@ -353,11 +445,16 @@ def fitted_parameters(corner):
     """Every parameter of model/ldo.va that the corner's block simulations give, and the worst errors of its fits."""
     thermal = fit.thermal_voltage(corner["temperature"])
     parameters, gate_volts, pass_fit_error = characterise_pass(corner)
+    parameters.update(characterise_gate_capacitance(corner, parameters, gate_volts))
     copy_parameters, copy_fit_error = characterise_copy(corner, parameters, thermal)
     parameters.update(copy_parameters)
     amplifier, pair_fit_error = characterise_amplifier(corner, gate_volts, copy_points(copy_parameters), thermal)
     parameters.update(amplifier)
-    parameters.update(characterise_boost(corner, gate_volts["high"], parameters["start_delay"]))
+    boost = characterise_boost(corner, gate_volts["high"], parameters["start_delay"])
+    parameters.update(boost)
+
+    # the level node's capacitance read to the switch's own threshold replaces the boost's half-supply estimate
+    parameters.update(characterise_level(corner, boost))
 
     # in limit the amplifier sinks its whole tail, the floor and the clamped copy, from the gate
     parameters["current_limit"] = characterise_limit(

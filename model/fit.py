@@ -428,3 +428,146 @@ def signed_error_pct(model, transistors):
     if transistors == 0:
         raise FitError("the transistors' figure is zero, so no relative error exists")
     return 100 * (model - transistors) / transistors
+
+
+def level_switch_point(node, sink, top):
+    """Level voltage at which the boost's sink is half of top, and the width of the switch in volts,
+    from a sweep of the level current that pulls the level node down through the boost's inverter.
+
+    The sink rises with the level voltage. The width comes from the voltages at a quarter and three
+    quarters of top, (v at 3/4 less v at 1/4) / (2 atanh 1/2); a switch sharper than the sweep's
+    step in voltage across it takes that step as its width.
+    """
+    node = np.asarray(node, dtype=float)
+    sink = np.asarray(sink, dtype=float)
+    if top <= 0:
+        raise FitError(f"the sink's largest current {top} is not positive")
+    if len(node) != len(sink) or len(node) < 3:
+        raise FitError("the level sweep needs three or more points of voltage and sink")
+    order = np.argsort(node)
+    node, sink = node[order], sink[order]
+    if not (sink[0] < 0.1 * top and sink[-1] > 0.9 * top):
+        raise FitError("the sink does not rise from nothing to its top across the level sweep")
+    threshold = zero_crossing(node, sink - 0.5 * top)
+    quarter = zero_crossing(node, sink - 0.25 * top)
+    three_quarters = zero_crossing(node, sink - 0.75 * top)
+
+    # the sweep's resolution is the voltage step across the switch, from below a quarter to above three quarters
+    first = max(int(np.searchsorted(node, quarter)) - 1, 0)
+    last = min(int(np.searchsorted(node, three_quarters)), len(node) - 1)
+    step = float(np.max(np.diff(node[first:last + 1])))
+    width = max((three_quarters - quarter) / (2 * math.atanh(0.5)), step)
+    return threshold, width
+
+
+def first_time_below(time, signal, level, after):
+    """First time later than after at which signal falls below level, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    below = np.nonzero((time > after) & (signal < level))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise FitError(f"the signal does not fall below {level:.4g} after {after:.4g} s")
+    index = below[0]
+    return float(time[index - 1] + (level - signal[index - 1]) * (time[index] - time[index - 1])
+                 / (signal[index] - signal[index - 1]))
+
+
+def fit_release_delay(crossed, released):
+    """Lag through which the boost's switch sees the level voltage, from the time at which the level,
+    falling at a steady rate from time 0, crosses the threshold and the later time of the release.
+
+    A lag of d behind a ramp that starts at 0 crosses at t where t - d (1 - exp(-t / d)) is the ramp's
+    own crossing time; the switch then acts at once, so t is the release.
+    """
+    if crossed <= 0 or released <= crossed:
+        raise FitError(f"a release at {released:.4g} s does not follow the threshold's crossing at {crossed:.4g} s")
+
+    def crossing(delay):
+        return released - delay * (1 - math.exp(-released / delay))
+
+    # the lagged crossing falls from the release towards 0 as the lag grows, so the lag is bracketed
+    low, high = 1e-6 * (released - crossed), 1e3 * released
+    if crossing(high) > crossed:
+        raise FitError(f"no lag delays a crossing at {crossed:.4g} s to {released:.4g} s")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if crossing(middle) > crossed:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def exponential_integral_excess(x, terms=60):
+    """Ein(x), the integral of (exp(u) - 1) / u from 0 to x, by its series x^n / (n n!)."""
+    total, term = 0.0, 1.0
+    for n in range(1, terms + 1):
+        term *= x / n
+        total += term / n
+    return total
+
+
+def fit_kick(peak, charge):
+    """Kick and lag of the bump that an edge of the boost's sink couples into iboost, from the sink's peak
+    over its settled current and the charge that the bump adds, in seconds of the settled current.
+
+    In model/ldo.va the sink is its settled current times exp(kick exp(-t / kick_lag)) after a turn-on,
+    so the peak is exp(kick) and the charge kick_lag Ein(kick).
+    """
+    if peak <= 1 or charge <= 0:
+        raise FitError(f"a bump of peak {peak:.4g} and charge {charge:.4g} s is no kick")
+    kick = math.log(peak)
+    return kick, charge / exponential_integral_excess(kick)
+
+
+def logistic(x):
+    return 0.5 * (1 + np.tanh(0.5 * np.asarray(x, dtype=float)))
+
+
+def gate_source_capacitance(drive, off, edge, width, middle, middle_drive):
+    """Gate-source capacitance of the pass device against gate drive, as model/ldo.va writes it: from
+    off, with the channel absent, along a logistic of the drive about edge, through middle at middle_drive."""
+    share = logistic((np.asarray(drive, dtype=float) - edge) / width)
+    return off + (middle - off) * share / logistic((middle_drive - edge) / width)
+
+
+def fit_gate_capacitance(drive, total, drain, middle, middle_drive, reach=0.15):
+    """The off value, edge and width of the gate-source capacitance of gate_source_capacitance, from the
+    gate's whole capacitance against drive less the gate-drain part that the model holds at the middle
+    load, over the drives from 0 to reach past the middle load's.
+
+    For each edge and width the curve is linear in the off value, which follows by least squares;
+    the edge and width come from a grid. A curve that the logistic cannot pass through the middle
+    load's value with a positive off value fails.
+    """
+    drive = np.asarray(drive, dtype=float)
+    target = np.asarray(total, dtype=float) - drain
+    used = (drive >= 0) & (drive <= middle_drive + reach)
+    if used.sum() < 6:
+        raise FitError(f"only {used.sum()} points of the gate capacitance lie between no drive and {middle_drive + reach:.3g} V")
+    drive, target = drive[used], target[used]
+    if np.any(target <= 0) or middle <= 0:
+        raise FitError("the gate's capacitance less its gate-drain part is not positive")
+
+    best = None
+    for width in np.geomspace(0.01, 0.5, 40):
+        for edge in np.arange(0, middle_drive + 0.5, 0.005):
+            at_middle = float(logistic((middle_drive - edge) / width))
+            if at_middle < 0.02:
+                continue
+            rise = logistic((drive - edge) / width) / at_middle
+            off_part = 1 - rise
+            denominator = float(np.sum(off_part**2))
+            if denominator <= 0:
+                continue
+            off = float(np.sum(off_part * (target - middle * rise)) / denominator)
+            if off <= 0:
+                continue
+            error = float(np.sum((off_part * off + middle * rise - target) ** 2))
+            if best is None or error < best[0]:
+                best = (error, off, float(edge), float(width))
+    if best is None:
+        raise FitError("no logistic passes through the middle load's gate capacitance with a positive off value")
+    _, off, edge, width = best
+    return {"pass_gate_source_cap_off": off, "pass_gate_edge": edge, "pass_gate_edge_width": width,
+            "pass_gate_cap_drive": float(middle_drive)}

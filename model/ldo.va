@@ -7,8 +7,10 @@ module ldo(vin, gnd, vref, en, mode, vout);
     electrical vin, gnd, vref, en, mode, vout;
 
     // internal nodes: the pass gate, fb, the start-up of the bias and the mirror, the mirror's delayed half,
-    // the boost's level node, and the limiter's reference: its gate line and ilim's start-up
-    electrical gate, fb, start, mirror_start, mirror_half, level_node, reference_line, reference_start;
+    // the boost's level node, the level as its switch sees it and the switch's slow copy, and the
+    // limiter's reference: its gate line and ilim's start-up
+    electrical gate, fb, start, mirror_start, mirror_half, level_node, level_seen, switch_slow;
+    electrical reference_line, reference_start;
 
     // tail: a floor set by mode, and a clamped copy of the pass current
     parameter real tail_high = 25e-6 from (0:inf);
@@ -41,6 +43,11 @@ module ldo(vin, gnd, vref, en, mode, vout);
     parameter real boost_width = 5e-3 from (0:inf);
     parameter real boost_release = 1e-6 from (0:inf);
     parameter real level_cap = 20e-15 from (0:inf);
+    parameter real level_threshold = 0.9 from (0:inf);
+    parameter real level_width = 0.05 from (0:inf);
+    parameter real release_delay = 1e-9 from (0:inf);
+    parameter real kick = 0 from [0:inf);
+    parameter real kick_lag = 10e-9 from (0:inf);
     parameter real boost_supply_current = 3e-6 from [0:inf);
 
     // compensation and gate node
@@ -56,6 +63,10 @@ module ldo(vin, gnd, vref, en, mode, vout);
     parameter real pass_slope = 1.4 from (1:inf);
     parameter real pass_dibl = 0.05 from [0:inf);
     parameter real pass_gate_source_cap = 3e-12 from [0:inf);
+    parameter real pass_gate_source_cap_off = 3e-12 from [0:inf);
+    parameter real pass_gate_edge = 0.6;
+    parameter real pass_gate_edge_width = 0.1 from (0:inf);
+    parameter real pass_gate_cap_drive = 0.9;
     parameter real pass_gate_drain_cap = 1e-12 from [0:inf);
 
     // divider, limit and enable
@@ -80,8 +91,8 @@ module ldo(vin, gnd, vref, en, mode, vout);
     real thermal, width, mode_high, en_high, enabled, started, running, boost_running, reference_started, reference;
     real tail_floor, copy_raw, copy, level, tail, inversion, gm, conductance, pole, offset, drive_reference;
     real feedback, difference, drive, amplifier_current, source_part, sink_part;
-    real boost_on, boost_sink, threshold, forward, reverse, pass_raw, limit_trip, limit_share, limit_factor;
-    real pass_current, source_drain;
+    real boost_on, boost_sink, level_on, bump, threshold, forward, reverse, pass_raw, limit_trip, limit_share, limit_factor;
+    real pass_current, source_drain, gate_share_middle, gate_source_on, gate_source_charge;
     real sense_drain;
 
     analog function real softplus;
@@ -153,12 +164,25 @@ module ldo(vin, gnd, vref, en, mode, vout);
         copy = enabled * copy_raw / pow(1 + pow(copy_raw / copy_clamp, copy_sharpness), 1 / copy_sharpness);
         tail = tail_floor + copy + 1e-15;
 
+        // The boost's switch sees the level through a lag, which behind the level's steady slew is its
+        // delay, and turns within level_width of its threshold.
+        I(level_seen) <+ V(level_seen) - V(level_node, gnd);
+        I(level_seen) <+ ddt(release_delay * V(level_seen));
+        level_on = 0.5 * (1 + tanh((V(level_seen) - level_threshold) / level_width));
+
+        // Each edge of the sink, at the boost's start or at its level switch, couples into iboost, which
+        // moves the sink and the level's source by exp(kick) at once and settles with kick_lag: the
+        // switch less its slow copy.
+        I(switch_slow) <+ V(switch_slow) - boost_running * level_on;
+        I(switch_slow) <+ ddt(kick_lag * V(switch_slow));
+        bump = exp(kick * (boost_running * level_on - V(switch_slow)));
+
         // The boost's level node is a capacitance between its release current from vin and the copy's
         // level sink, each fading at its rail, so it slews on their small difference as in the cell.
         level = level_ratio * copy;
         I(level_node, gnd) <+ ddt(level_cap * V(level_node, gnd));
         I(level_node, gnd) <+ level * tanh(V(level_node, gnd) / logic_width)
-            - boost_release * tanh(V(vin, level_node) / logic_width);
+            - bump * boost_release * tanh(V(vin, level_node) / logic_width);
 
         // the pair's gm of one side at half the tail, from weak to strong inversion
         inversion = 0.5 * tail / pair_specific_current;
@@ -188,9 +212,8 @@ module ldo(vin, gnd, vref, en, mode, vout);
         I(gate, gnd) <+ sink_part;
 
         // gate boost: on below its threshold until the copy's level shows the pass device conducting
-        boost_on = 0.25 * (1 - tanh((feedback - V(vref, gnd) + boost_offset) / boost_width))
-            * (1 + tanh((V(level_node, gnd) - 0.5 * V(vin, gnd)) / logic_width));
-        boost_sink = boost_running * boost_current * boost_on;
+        boost_on = 0.5 * (1 - tanh((feedback - V(vref, gnd) + boost_offset) / boost_width)) * level_on;
+        boost_sink = boost_running * boost_current * boost_on * bump;
         I(gate, gnd) <+ boost_sink * 0.5 * (1 + tanh((V(gate, gnd) - gate_floor) / logic_width));
 
         // supply: bias, floor and amplifier, the copy's sense branch, its share of the tail, and the boost's own
@@ -201,9 +224,16 @@ module ldo(vin, gnd, vref, en, mode, vout);
         I(vin, gate) <+ 0.5 * (1 - tanh((V(start) - hold_share) / (0.1 * (1 - hold_share))))
             * enable_clamp_conductance * V(vin, gate);
 
+        // The pass device's gate-source capacitance rises from its value without a channel along a
+        // logistic of the gate drive, through the value read at the middle load, as a charge.
+        gate_share_middle = 0.5 * (1 + tanh(0.5 * (pass_gate_cap_drive - pass_gate_edge) / pass_gate_edge_width));
+        gate_source_on = pass_gate_source_cap_off + (pass_gate_source_cap - pass_gate_source_cap_off) / gate_share_middle;
+        gate_source_charge = pass_gate_source_cap_off * drive + (gate_source_on - pass_gate_source_cap_off)
+            * pass_gate_edge_width * softplus((drive - pass_gate_edge) / pass_gate_edge_width);
+
         // gate capacitances
         I(gate, vout) <+ ddt((miller_cap + pass_gate_drain_cap) * V(gate, vout));
-        I(vin, gate) <+ ddt(pass_gate_source_cap * V(vin, gate));
+        I(vin, gate) <+ ddt(gate_source_charge);
         I(gate, gnd) <+ ddt(amplifier_output_cap * V(gate, gnd));
 
         // pass device, and the divider with Cff across its upper part and the pair's gate on fb

@@ -1,4 +1,4 @@
-pass device current against gate drive, its gate capacitances, and the divider with its capacitances
+pass device current against gate drive, its gate capacitances at the middle load and against gate drive, and the divider with its capacitances
 
 * the gate is swept from gnd to the supply while the output is held
 vsupply vin 0 {vdd}
@@ -31,6 +31,25 @@ let omega = 2 * pi * 100k
 let gate_total_cap = imag(-i(vgate)) / omega
 let gate_drain_cap = imag(i(voutput)) / omega
 print gate_total_cap gate_drain_cap
+
+* The gate's capacitance against gate drive from the device off to past the middle load, into a
+* table in the constant plot: the wake-up slews the gate from vin while the channel is not yet there.
+setplot const
+compose capacitance_drive start=0 stop=1.2 step=0.05
+let capacitance_total = 0 * capacitance_drive
+let point = 0
+while point < length(capacitance_drive)
+  let gate_at = supply_volts - capacitance_drive[point]
+  alter vgate dc = $&gate_at
+  ac lin 1 100k 100k
+  let capacitance_total[point] = imag(-i(vgate)) / (2 * pi * 100k)
+  let point = point + 1
+end
+setplot new
+let drive = capacitance_drive
+let total = capacitance_total
+setscale drive
+wrdata pass_gate_capacitance total
 
 * divider with the pass device off and no drain voltage across it
 alter vgate ac = 0

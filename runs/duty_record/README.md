@@ -5,9 +5,13 @@ in each mode at one corner, outside CI. `make duty-record` first fits the model 
 the model bench (`signoff sim signoff/ldo.toml model --corner tt`), which leaves the model card, its
 parameters, the compiled model and the corner's header in build/signoff/ldo.sim.model/spec/model/tt.
 It then runs `python3 -m model.duty tt`, which simulates each mode's cycles in an ngspice process
-of its own, one at a time, on model/decks/duty_record.sp, and writes tt.json and tt.md here.
-`make duty-record DUTY_CORNER=ss_cold` or `DUTY_CORNER=ff_hot` chooses another corner. The whole
-target takes 80 to 90 s a corner on one core, of which the model bench takes about 25 s.
+of its own, one at a time, on model/decks/duty_record.sp, and writes tt.json and tt.md here, and
+last `python3 -m model.duty tt --transistors`, which checks the record's first cycles against the
+transistors (Check on the transistors). `make duty-record DUTY_CORNER=ss_cold` or
+`DUTY_CORNER=ff_hot` chooses another corner. A row of the model bench that misses, such as the
+model's wake error, does not stop the target, since the record needs only the fitted model. The
+whole target took about 5 minutes at tt on one core of a loaded machine: about 2 for the model bench,
+2 for the model's cycles and 35 s for the transistors'.
 
 ## Cycles
 
@@ -68,3 +72,22 @@ time, and every failure. CORNER.json holds the whole record.
 | sets.NAME.points, simulation_seconds | the transient's size and run time |
 | sets.NAME.simulation_failed | the message, only when the simulation failed |
 | failure_count, failures | every failure, with its set, cycle, kind and value |
+
+## Check on the transistors
+
+`python3 -m model.duty CORNER --transistors` runs the first two cycles of each set on the same deck
+with the regulator's transistors in xdut: the corner's header and cell netlist that the model bench
+left in build/signoff/ldo.sim.model/spec/model/CORNER, and spice/ldo.spice. It measures them as
+above and writes CORNER_transistors.md and CORNER_transistors.json here, each cycle's wake and
+extremes beside the model's same cycles, read from CORNER.json, with the model's wake against the
+transistors' in per cent of theirs, and the failures of both in those cycles. Without the model's
+record of the corner, or the bench's netlists, it stops with a non-zero exit and writes nothing.
+
+| Field | Holds |
+|---|---|
+| corner, commands, model_record | the corner, the two commands that made the check, and the model's record it is read beside |
+| cycles, timing_us, simulation_step_us | the conditions, the same as the model's |
+| sets.NAME | the transistors' figures of each cycle, as in the model's record |
+| sets.NAME.model | the model's wake_us, lowest_after_wake_v and highest_after_wake_v of the same cycles, and its failures in them |
+| sets.NAME.model_against_transistors_pct | the model's wake less the transistors', in per cent of theirs, each cycle |
+| failure_count, failures | the transistors' failures |
