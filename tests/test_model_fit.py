@@ -7,6 +7,8 @@ import pytest
 from model import bench, fit
 from sizing import ngspice
 
+from canned import canned_corner, canned_ngspice
+
 CASES = Path(__file__).parent / "cases" / "model"
 THERMAL = fit.thermal_voltage(27)
 PASS = {"pass_k": 10.0, "pass_threshold": 1.1, "pass_slope": 2.5}
@@ -195,32 +197,6 @@ def test_model_card_lists_every_parameter():
 
 
 # characterisation from canned block runs
-
-def canned_ngspice(case, log, removed=(), changed=None):
-    """ngspice.run replaced by a copy of the case's files and its log; removed files are left out
-    and changed maps a file's name to a function of its text."""
-    def run(text, folder):
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(text)
-        for path in (CASES / case).iterdir():
-            if path.name == log or path.name in removed:
-                continue
-            content = path.read_text()
-            if changed and path.name in changed:
-                content = changed[path.name](content)
-            (folder / path.name).write_text(content)
-        output = (CASES / case / log).read_text()
-        if changed and log in changed:
-            output = changed[log](output)
-        return 0, output
-    return run
-
-
-def canned_corner(tmp_path):
-    return {"folder": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
-            "vdd": 1.8, "temperature": 27.0, "corner": "tt"}
-
 
 def test_pass_characterisation_of_a_canned_run(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.ngspice, "run", canned_ngspice("pass", "pass.log"))

@@ -8,6 +8,8 @@ import pytest
 from model import bench, fit
 from sizing import ngspice
 
+from canned import canned_corner, canned_ngspice, replace_line
+
 CASES = Path(__file__).parent / "cases" / "model"
 
 # the known answers of tests/cases/model/generate_limiter.py
@@ -71,36 +73,10 @@ def test_a_rise_in_the_wrong_order_fails(half, start):
 
 # the reference deck's canned run
 
-def canned_run(case, log, changed=None, removed=()):
-    """ngspice.run replaced by a copy of the case's files and its log, changed maps a file's name to a
-    function of its text, and removed files are left out."""
-    def run(text, folder):
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(text)
-        for path in (CASES / case).iterdir():
-            if path.name == log or path.name in removed:
-                continue
-            content = path.read_text()
-            if changed and path.name in changed:
-                content = changed[path.name](content)
-            (folder / path.name).write_text(content)
-        output = (CASES / case / log).read_text()
-        if changed and log in changed:
-            output = changed[log](output)
-        return 0, output
-    return run
-
-
-def canned_corner(tmp_path):
-    return {"folder": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
-            "vdd": 1.8, "temperature": 27.0, "corner": "tt"}
-
-
 def test_reference_characterisation_of_a_canned_run(tmp_path, monkeypatch):
     decks = []
     monkeypatch.setattr(bench.ngspice, "run", lambda text, folder: decks.append(text) or
-                        canned_run("reference", "reference.log")(text, folder))
+                        canned_ngspice("reference", "reference.log")(text, folder))
     parameters = bench.characterise_reference(canned_corner(tmp_path))
 
     # the line reaches START_SHARE at the delay, and ilim's own lag follows
@@ -122,7 +98,7 @@ def test_reference_characterisation_of_a_canned_run(tmp_path, monkeypatch):
     (lambda text: text.replace("reference_half = 1.638629436e-06", "reference_half = 2.5e-06"), fit.FitError, "does not rise"),
 ])
 def test_reference_characterisation_of_a_garbled_or_missing_figure_fails(tmp_path, monkeypatch, change, error, message):
-    monkeypatch.setattr(bench.ngspice, "run", canned_run("reference", "reference.log", {"reference.log": change}))
+    monkeypatch.setattr(bench.ngspice, "run", canned_ngspice("reference", "reference.log", changed={"reference.log": change}))
     with pytest.raises(error, match=message):
         bench.characterise_reference(canned_corner(tmp_path))
 
@@ -183,14 +159,6 @@ def test_foldback_characterisation_of_a_canned_table(tmp_path):
     assert parameters["limit_volts"] == pytest.approx(0.675, rel=1e-9, abs=0)
     assert parameters["limit_foldback"] == pytest.approx(0.2, rel=1e-5, abs=0)
     assert fit_error < 1e-4
-
-
-def replace_line(number, change):
-    def changed(text):
-        lines = text.splitlines()
-        lines[number] = change(lines[number])
-        return "\n".join(lines) + "\n"
-    return changed
 
 
 @pytest.mark.parametrize("change, message", [

@@ -7,6 +7,8 @@ import pytest
 
 from model import bench, fit
 
+from canned import replace_line
+
 CASES = Path(__file__).parent / "cases" / "model"
 
 # the known answers of tests/cases/model/generate_level.py
@@ -176,14 +178,6 @@ def test_level_characterisation_reads_the_release_it_is_given(tmp_path):
 def test_level_characterisation_without_a_file_fails(tmp_path, removed):
     with pytest.raises(bench.BenchError, match="missing"):
         bench.characterise_level(canned_level(tmp_path, removed=[removed]), BOOST)
-
-
-def replace_line(number, change):
-    def changed(text):
-        lines = text.splitlines()
-        lines[number] = change(lines[number])
-        return "\n".join(lines) + "\n"
-    return changed
 
 
 def without_step_back(text):
