@@ -9,7 +9,7 @@ T {cascode: M2 is 128 units of M3, so the sense drain sits at vout at the trip} 
 T {M2, M3: own wells on their sources, for the headroom of M6 at ss, -40 C and 1.6 V} -40 -320 0 0 0.2 0.2 {}
 T {M3: one unit from vout, at the current of M6} -40 -300 0 0 0.2 0.2 {}
 T {reference: M4 and M11 to M17, eight units of M5 in series on R1} 360 -360 0 0 0.2 0.2 {}
-T {trip sink: M5, 84 units on R2, and the folding part M19, 44 units on R4} 360 -340 0 0 0.2 0.2 {}
+T {trip sink: M5, 72 units on R2, and the folding part M19, 56 units on R4} 360 -340 0 0 0.2 0.2 {}
 T {The stack runs eight times denser than M5, so R2 holds ilim R1 plus a PTAT dVgs that} 360 -320 0 0 0.2 0.2 {}
 T {balances the CTAT part of ilim over temperature.} 360 -305 0 0 0.2 0.2 {}
 T {trip: N_lim x 128 x ilim, about 3.8 mA at ilim 1.0 uA} 360 -285 0 0 0.2 0.2 {}
@@ -17,10 +17,10 @@ T {M6 on R3: one unit of M5 and of R2, biases M3} 360 -265 0 0 0.2 0.2 {}
 T {excess diode and its copy: gain 1} 760 -360 0 0 0.2 0.2 {}
 T {pull-up mirror: gain 4, 1 uA at 0.25 uA of excess} 760 -340 0 0 0.2 0.2 {}
 T {foldback} 1760 -360 0 0 0.3 0.3 {}
-T {Below about 0.6 V at vout the cascode M20 starves M19, so the trip falls to 84/128 of its value.} 1760 -330 0 0 0.2 0.2 {}
+T {Below about 0.6 V at vout the cascode M20 starves M19, so the trip falls to 72/128 of its value.} 1760 -330 0 0 0.2 0.2 {}
 T {The sense drain cannot follow vout below the Vsg of M2, and the sense then reads 1/37 to 1/43,} 1760 -315 0 0 0.2 0.2 {}
-T {so a short would otherwise settle at 1.3 to 1.45 times the trip.} 1760 -300 0 0 0.2 0.2 {}
-T {M20: lvt, W 10 L 0.5, 44 uA at a Vgs low enough to hold the fold at the trip with vout at 1.2 V} 1760 -280 0 0 0.2 0.2 {}
+T {so a short would otherwise settle at 1.3 to 1.45 times the trip, and more at -40 C with res low.} 1760 -300 0 0 0.2 0.2 {}
+T {M20: lvt, W 14 L 0.5, 56 uA at a Vgs low enough to hold the fold at the trip with vout at 1.2 V} 1760 -280 0 0 0.2 0.2 {}
 T {bound of the pull-up} 1760 -250 0 0 0.3 0.3 {}
 T {M18: one unit at the stack's gate without its resistor, 18 to 22 uA, so the pull-up stays} 1760 -220 0 0 0.2 0.2 {}
 T {under 90 uA and carries nothing while ilim is not up.} 1760 -205 0 0 0.2 0.2 {}
@@ -252,7 +252,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 -160 0 0 {name=M5
 W=2
 L=0.5
 nf=1
-mult=84
+mult=72
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -271,7 +271,7 @@ W=0.35
 L=174.6
 model=res_high_po
 spiceprefix=X
-mult=84}
+mult=72}
 C {lab_pin.sym} 1000 -70 0 0 {name=l52 lab=trip_source}
 C {lab_pin.sym} 980 -40 0 0 {name=l53 lab=gnd}
 C {lab_pin.sym} 1000 -10 0 0 {name=l54 lab=gnd}
@@ -418,7 +418,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1800 80 0 0 {name=M19
 W=2
 L=0.5
 nf=1
-mult=44
+mult=56
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -437,12 +437,12 @@ W=0.35
 L=174.6
 model=res_high_po
 spiceprefix=X
-mult=44}
+mult=56}
 C {lab_pin.sym} 1800 270 0 0 {name=l909 lab=fold_source}
 C {lab_pin.sym} 1780 300 0 0 {name=l910 lab=gnd}
 C {lab_pin.sym} 1800 330 0 0 {name=l911 lab=gnd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -160 0 0 {name=M20
-W=10
+W=14
 L=0.5
 nf=2
 mult=1
