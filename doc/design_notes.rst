@@ -434,10 +434,12 @@ device then has 0.6 to 1 V less drain voltage than the pass device, and at L 0.2
 to 1/42 instead of 1/29.5. A sense drain that follows vout to 0 V needs a node below gnd for the
 cascode's gate, or a sense resistor into vout, whose comparator must work from 0 to 1.35 V at a
 1.6 V supply and gives a current gain of about gm R, near 0.02, against the present mirror's 4. The
-trip therefore folds back instead. 44 of the 128 units of the trip sink sit behind an lvt cascode
-whose gate is vout, so below about 0.6 V at vout the trip falls to 84/128 of its value, which makes
-up for the sense's low reading. The short now settles at 3.6 to 4.3 mA. The fold does not bind during
-the wake-up, whose current stays near 3 mA.
+trip therefore folds back instead. 56 of the 128 units of the trip sink sit behind an lvt cascode
+whose gate is vout, so below about 0.6 V at vout the trip falls to 72/128 of its value, which makes
+up for the sense's low reading. A first fold to 84/128 held the short at 3.6 to 4.3 mA at the three
+corners but at 5.0 mA at ss, -40 C, 1.6 V with res and cap low, where the sense reads lowest. The
+short now settles at 3.1 to 3.8 mA, and 4.3 mA at that crossing. The fold does not bind during the
+wake-up, whose current stays near 3 mA.
 
 Strength of the gate boost
 --------------------------
@@ -467,6 +469,29 @@ cascode gate, and the sense's turn-on kicked that node up by 0.8 V, which starve
 switched the sense off again, so the probe has a cascode bias of its own. A complementary pair as
 the switch kept the operating point from converging at ss_cold, where gmin and source stepping both
 failed and bias_start's operating point from zero fell into the zero-current state; one lvt device
-passes the gate, which lies 0.8 V or more under vin whenever the sense is on, and converges. At tt
-the ground current at 2 mA is now 62.6 uA and at 0.5 mA 33.5 uA, and the quiescent current in low
-power grows by 1.2 uA for the probe's bias.
+passes the gate, which lies 0.8 V or more under vin whenever the sense is on, and converges.
+
+The first enable had no hysteresis and turned on at about 2.4 mA at tt and 2.1 mA at ss_cold. In 4 of
+20 mismatch samples at ss_cold it sat at the 2 mA load of the regulation bench, and every turn-on
+moved the gate charge of the sense onto the pass gate, dipped the pass current and turned the sense
+off again: the output wobbled by 6 mV and the bench printed no settled output. The enable now turns
+on at 5.5 units of the trip sink and off at 5 (about 2.8 and 2.45 mA at tt), and 1.9 pF on the
+probe's node rides through the dip. At tt the ground current at 2 mA is now 60.6 uA and at 0.5 mA
+33.3 uA, and the quiescent current in low power grows by 1.2 uA for the probe's bias.
+
+The model's wake-up
+-------------------
+
+With the limiter's reference modelled, the model still woke 7.0, 16.5 and 12.4 % later than the
+transistors at tt, ss_cold and ff_hot. Its gate boost let go at 1.10 to 1.18 mA of pass current
+where the transistors' let go at 1.45 to 1.57 mA: the boost's block deck drove the level node without
+the tail copy's sink and the wire load that the loop puts on it, and the model switched at half the
+supply where the boost's inverter switches at 0.59 to 0.75 V, so the level node's capacitance came
+out at about half the loop's. The sink's turn-on also kicks the boost's own bias for 10 to 20 ns,
+which at ss_cold fires the boost a second time, and the pass device's gate capacitance was read at
+the middle load, where the channel is formed (2.2 pF against about 1.0 pF during the gate's slew).
+The boost's deck now carries the level node's loads and steps the level back after its release, the
+fit reads the switch's threshold, lag and kick from it, and the pass device's gate capacitance is a
+fitted function of its drive. The model's wake-up is within 0.9 to 3.3 % of the transistors'. It
+still reads the inrush at 2.72 mA against 2.90 to 2.95 mA, because the tail copy's clamp lets the
+copy reach 23 to 24 uA during the ramp, which the model does not follow.

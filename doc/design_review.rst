@@ -318,3 +318,108 @@ started bias; it now starts from the bias's 90 % point. The datasheet called the
 current as the model's clamp and gives tt's own readings. The wake curve shows the three corners, and
 a curve lays the model over the transistors. The optimizer runs the five corners that bind, each with
 its reason in runs/sizing, and the corner it left out was rerun with the best individual.
+
+Review of the load-tracking regulator
+-------------------------------------
+
+R6-1 to R6-10 come from a review of the regulator with the load-tracking tail, the gate boost and the
+limiter on its own reference, which also ran every sign-off deck at 90 pairings of process,
+temperature, supply and res and cap. Results come from ``signoff run signoff/ldo.toml`` (amplifier
+and mode mirror extracted, capacitance only, the other cells schematic) unless another run is named.
+R6-8, the supply step at light load, belongs to the slope boost and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 14 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
+   * - R6-1
+     - Wake-up into 600 ohm at -40 C with a high supply: 6.26 us at ss, -40 C, 1.95 V. The
+       limiter's reference came up 4.3 us after en, and until then the limiter's pull-up held the
+       gate against the gate boost.
+     - critical
+     - A level-sensed kick pulls the reference's gate line down while its sum node is low; the
+       limiter's pull-up is bounded by a device at the reference's gate. The gate boost sinks
+       33 uA, so the gate reaches the pass threshold sooner (goal of 3.75 us).
+     - rows wake_time and inrush at 1.6, 1.8 and 1.95 V, row ilim_startup; runs/crossings
+     - ilim up within 0.04 to 0.46 us of en. Wake-up 2.23 to 3.55 us, inrush 2.90 to 2.97 mA over
+       the corners and supplies.
+   * - R6-2
+     - 1 ohm from vout to ground: 5.16 to 6.18 mA settled, since the limiter's cascode holds the
+       sense drain near 1 V once vout is at 0 V.
+     - major
+     - The sense drain cannot follow vout below the cascode's Vsg without a node under gnd, and a
+       sense resistor into vout loses the limiter's gain (design notes). The trip folds to 72/128
+       below about 0.6 V at vout instead. The trip sink has 128 units, lowering the trip's top.
+     - new bench short_circuit, row short_circuit; row trip_window_mismatch
+     - Short 3.12 to 3.75 mA, and 4.32 mA at the crossing of ss, -40 C, 1.6 V, res and cap low. Trip
+       3.19 to 4.63 mA over 20 samples at each corner (4.87 mA before).
+   * - R6-3
+     - The sizing scored the wake-up at ss_cold alone, with a measure that took the last rise into
+       the band and any settled value.
+     - major
+     - The sizing deck measures as the wake bench does, at tt, ss_cold, ff_hot and ss, -40 C,
+       1.95 V, scores the worst, and gives no fitness without a regulated output; the inrush takes
+       the same worst. The sizing itself is rerun with the slope boost.
+     - tests/test_sizing_deck.py (the deck's own lines on a loop of known answers)
+     - Wake times within 0.06 % of the loop's, PSRR exact; a dropped sign, a doubled wake time or a
+       score at ss_cold alone fails the tests. One evaluation now costs about 24 s, so 40 x 20.
+   * - R6-4
+     - The model had no start-up of the limiter's reference and woke 24 % early at tt; the
+       low-power duty record hid wake-ups of 5.6 us.
+     - major
+     - The reference's delay and lag fitted from a block run gate the model's limit. The model's
+       boost carries its level node's loads, switch lag and kick, and the pass device's gate
+       capacitance follows its drive. The model bench prints wake_error_pct; the duty record runs
+       two cycles of each set on the transistors beside the model's.
+     - row model_wake_error; runs/duty_record
+     - Wake error 0.9 to 3.3 %. The transistors' first cycles wake in 2.1 to 3.5 us in the
+       high-speed set and 2.9 to 4.9 us in the low-power set; at ss_cold the model's low-power
+       wake reads 5.15 to 5.24 us against the transistors' 4.91 and 4.94 us.
+   * - R6-5
+     - Tests that could not fail: capacitances compared with rel only, and no test of the sizing
+       deck's measures, the inrush constraint's sense, the model bench's comparison or
+       step_margin's overdamped branch.
+     - major
+     - abs=0 on small quantities; tests with known answers for each; the parametrised constant
+       replaced by a computed answer.
+     - tests/
+     - Each listed slip, tried on a copy, now fails the tests (closing record of the change).
+   * - R6-6
+     - CI on a fresh Debian machine stopped at pip, had no patch, and failed with an empty HOME for
+       a user other than root.
+     - major
+     - A virtual environment in build/venv first on the path of everything the Makefile runs;
+       .ci/run installs make, patch and python3-venv; HOME defaults to build/home.
+     - .ci/run in a fresh clone with an empty HOME
+     - make test passed in a clean clone as root and as another user with an empty HOME.
+   * - R6-7
+     - Layout pictures, runs/mim_coupling and several datasheet figures came from earlier designs.
+     - minor
+     - Pictures remade by make pictures; mim_coupling rerun; the datasheet and README taken from
+       the run.
+     - make pictures; runs/mim_coupling
+     - Pictures show ten MIM units and one high-speed unit.
+   * - R6-9
+     - Ground current in high speed at 2 mA: 123 uA at tt, 68 uA of it the limiter's sense.
+     - minor
+     - A smaller ratio or the tail copy's sense puts the trip's sigma over 4 % (runs/sense_ratio).
+       The sense is switched off below about 2.45 mA by a one-finger probe with hysteresis.
+     - quiescent prints ground_full_ua; curve of ground current against load
+     - 60.6 uA at tt (goal 80 uA); 33.3 uA at 0.5 mA.
+   * - R6-10
+     - At sf, -40 C, 1.6 V the ac benches' operating point at 2 mA did not converge, so stability
+       and psrr printed no figure.
+     - minor
+     - Each ac case starts from its transient's settled nets as nodesets, with the sources held at
+       their case's values for ngspice's fallback; the voiding stays.
+     - stability and psrr over 90 pairings; the same at sf, -40 C, 1.6 V on the final circuit
+     - On the circuit before this revision's limiter, a figure at all 90 pairings, lowest high-speed
+       margin 66.6 degrees. On the final circuit at sf, -40 C, 1.6 V, res and cap low, typical and
+       high (signoff sim of a configuration that includes signoff/ldo.toml and adds those corners):
+       high-speed margin 66.6 to 67.6 degrees, PSRR 40.1 to 41.2 dB.

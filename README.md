@@ -15,7 +15,7 @@ moves the loop's unity-gain frequency with the output pole, which follows the pa
 loop keeps its phase margin from no load to 2 mA and its PSRR at full load. A gate boost, outside the
 small-signal loop, sinks 33 uA from the pass gate on wake-up until the pass device conducts. The
 current limiter waits for its own reference, which the bias kicks up within 0.5 us of en, folds its
-trip back when the output is shorted, and switches its sense off below about 2.4 mA.
+trip back when the output is shorted, and turns its sense off below about 2.45 mA.
 
 ```
             en                          mode                      vref
@@ -71,7 +71,7 @@ low power must be slower than 1 us (see Not met).
 | ldo_pass | xschem/ldo_pass.sch | pfet_01v8 of 2090 um at 0.25 um in 472 fingers, the divider of four 40 kOhm res_high_po units, and Cff of 0.4 pF across the upper unit |
 | ldo_gate_boost | xschem/ldo_gate_boost.sch | level detector (an lvt pair with a built-in offset of about 90 mV at fb) and a release on the copy's level: while fb is low and the pass device carries less than about 0.4 mA, 33 uA is sunk from the gate |
 | ldo_enable_clamp | xschem/ldo_enable_clamp.sch | enb inverter, and two PMOS that hold the gate at vin while en or hold is low |
-| ldo_current_limit | xschem/ldo_current_limit.sch | sense device at 1/29.5 of the pass device at its length, cascoded to vout, compared with 128 units of ilim on a resistor-degenerated sink, pulls the gate up above 3.2 to 4.7 mA with a pull-up bounded by ilim; 44 of the units fold away below about 0.6 V at vout, so a short settles at 3.6 to 4.3 mA; a one-finger probe switches the sense's gate to the pass gate above about 2.4 mA, in a short and on wake-up, and to vin otherwise |
+| ldo_current_limit | xschem/ldo_current_limit.sch | sense device at 1/29.5 of the pass device at its length, cascoded to vout, compared with 128 units of ilim on a resistor-degenerated sink, pulls the gate up above 3.2 to 4.7 mA with a pull-up bounded by ilim; 56 of the units fold away below about 0.6 V at vout, so a short settles at 3.1 to 3.8 mA; a one-finger probe switches the sense's gate to the pass gate above about 2.7 mA at tt (and back to vin below about 2.45 mA), and an lvt device under vout does so in a short and on wake-up |
 | ldo | spice/ldo.spice | top level, hand-written SPICE, with the estimated wire loads between the blocks |
 
 The leaf schematics are xschem files written as text. The cells that stay schematic carry estimated
@@ -103,50 +103,58 @@ lone diode moved both tails by 35 to 54 %, the present one by under 0.1 %.
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/ldo.toml`, in which the amplifier and
-the mode mirror are their extracted layouts (capacitance only) and the other cells are schematic
-netlists with junction areas and estimated wire loads. The corners are tt (27 C, 1.8 V), ss_cold
-(ss, -40 C, 1.6 V, res and cap high) and ff_hot (ff, 85 C, 1.95 V, res and cap low). Mismatch
-figures are the range of 20 fixed-seed samples at each corner.
+Every figure below comes from the run `signoff run signoff/ldo.toml` on the committed circuit, in
+which the amplifier and the mode mirror are their extracted layouts (capacitance only) and the other
+cells are schematic netlists with junction areas and estimated wire loads. The corners are tt
+(27 C, 1.8 V), ss_cold (ss, -40 C, 1.6 V, res and cap high) and ff_hot (ff, 85 C, 1.95 V, res and cap
+low); the wake-up, the inrush and ilim's start-up are also run at 1.6, 1.8 and 1.95 V at each corner,
+and the figure given is the worst of the three. Mismatch figures are the range of 20 fixed-seed
+samples at each corner.
 
 | Figure | Bench | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Settled error through a duty cycle (mV) | duty_cycle | 50 max | 1.13 | 0.58 | 1.88 |
+| Settled error through a duty cycle (mV) | duty_cycle | 50 max | 1.12 | 0.59 | 1.87 |
 | Lowest settled output, 1.6 and 1.95 V (V) | regulation | 1.15 min | 1.2006 | 1.2003 | 1.2010 |
-| Highest settled output, 1.6 and 1.95 V (V) | regulation | 1.25 max | 1.2022 | 1.2014 | 1.2030 |
-| Settled output, mismatch (V) | regulation | 1.15 to 1.25 | 1.1974 to 1.2045 | 1.1970 to 1.2036 | 1.1978 to 1.2054 |
-| Phase margin, high speed 0.5 to 2 mA (deg) | stability | 45 min | 69.3 | 69.4 | 68.3 |
-| Phase margin, high speed at 0.1 mA (deg) | stability | 45 min, own row | 59.1 | 61.8 | 58.5 |
-| Phase margin, low power 0 to 0.5 mA (deg) | stability | 45 min | 58.9 | 56.2 | 60.5 |
-| Phase margin of the current limit (deg) | current_limit | 45 min | 97.3 | 93.3 | 113.9 |
-| Trip current of the current limit, mismatch (mA) | current_limit | 3.0 to 5.0, own row | 3.74 to 4.20 | 3.30 to 3.74 | 4.37 to 4.87 |
-| Undershoot, 0.5 to 2 mA in 1 us (mV) | load_step | 180 max | 31.6 | 24.8 | 36.5 |
-| Wake-up to 2 %, 600 ohm (us) | wake | 5 max | 4.44 | 4.07 | 3.15 |
-| Inrush during wake-up (mA) | wake | 6 max | 3.04 | 2.89 | 3.03 |
-| PSRR at 10 kHz, 2 mA (dB) | psrr | 34 min | 41.04 | 41.41 | 41.18 |
-| PSRR at 10 kHz, 2 mA, 85 C (dB) | psrr | 34 min, own row | | 39.02 | |
-| Quiescent current, low power, no load (uA) | quiescent | 30 max | 20.4 | | |
-| Ground current, high speed, 0.5 mA (uA) | quiescent | 150 max | 48.4 | | |
+| Highest settled output, 1.6 and 1.95 V (V) | regulation | 1.25 max | 1.2021 | 1.2014 | 1.2029 |
+| Settled output, mismatch (V) | regulation | 1.15 to 1.25 | 1.1970 to 1.2040 | 1.1966 to 1.2033 | 1.1974 to 1.2048 |
+| Phase margin, high speed 0.5 to 2 mA (deg) | stability | 45 min | 69.3 | 69.5 | 68.3 |
+| Phase margin, high speed at 0.1 mA (deg) | stability | 45 min, own row | 59.3 | 62.0 | 58.7 |
+| Phase margin, low power 0 to 0.5 mA (deg) | stability | 45 min | 60.1 | 57.4 | 61.5 |
+| Phase margin of the current limit (deg) | current_limit | 45 min | 111.0 | 99.5 | 129.6 |
+| Trip current of the current limit, mismatch (mA) | current_limit | 3.0 to 5.0, own row | 3.66 to 3.98 | 3.19 to 3.51 | 4.31 to 4.63 |
+| Settled current into 1 ohm from vout (mA) | short_circuit | 5 max, own row | 3.33 | 3.12 | 3.75 |
+| Undershoot, 0.5 to 2 mA in 1 us (mV) | load_step | 180 max | 31.4 | 24.7 | 36.3 |
+| Wake-up to 2 %, 600 ohm, worst of 1.6 to 1.95 V (us) | wake | 5 max | 3.08 | 3.55 | 2.41 |
+| Inrush during wake-up, worst of 1.6 to 1.95 V (mA) | wake | 6 max | 2.97 | 2.96 | 2.94 |
+| PSRR at 10 kHz, 2 mA (dB) | psrr | 34 min | 41.05 | 41.41 | 41.18 |
+| PSRR at 10 kHz, 2 mA, 85 C (dB) | psrr | 34 min, own row | | 39.03 | |
+| Quiescent current, low power, no load (uA) | quiescent | 30 max | 21.9 | | |
+| Ground current, high speed, 0.5 mA (uA) | quiescent | 150 max | 33.3 | | |
 | Divider current at 1.2 V (uA) | divider | 5 to 10 | 7.52 | 6.85 | 8.47 |
-| Bias start-up, from en and a 1 us supply ramp (us) | bias_start | 2 max | 0.07 | 0.30 | 0.04 |
+| Bias start-up, from en and a 1 us supply ramp (us) | bias_start | 2 max | 0.07 | 0.26 | 0.04 |
+| Start-up of ilim, worst of 1.6 to 1.95 V (us) | bias_start | 1 max, own row | 0.28 | 0.46 | 0.14 |
 | Bias start-up after a 10 ms supply ramp (us) | bias_ramp | 2 max, own row | 0 | 0 | 0 |
-| Output peak on a 1 us supply ramp, en high (V) | bias_start | 1.35 max, own row | 1.313 | 1.290 | 1.315 |
-| Lowest output through both mode handovers (V) | handover | 1.15 min, own row | 1.169 | 1.176 | 1.165 |
-| Highest output through both mode handovers (V) | handover | 1.25 max, own row | 1.234 | 1.227 | 1.240 |
-| Gate boost's current in regulation, mismatch (nA) | regulation | 10 max, own row | 0.003 | 0.000 | 0.31 |
-| Lowest output, 0.5 mA load steps in low power (V) | lp_step | 1.15 min, own row | 1.023 | 1.040 | 1.008 |
-| Highest output, 0.5 mA load steps in low power (V) | lp_step | 1.25 max, own row | 1.348 | 1.325 | 1.356 |
+| Output peak on a 1 us supply ramp, en high (V) | bias_start | 1.35 max, own row | 1.294 | 1.273 | 1.308 |
+| Lowest output through both mode handovers (V) | handover | 1.15 min, own row | 1.170 | 1.176 | 1.165 |
+| Highest output through both mode handovers (V) | handover | 1.25 max, own row | 1.234 | 1.227 | 1.239 |
+| Gate boost's current in regulation, mismatch (nA) | regulation | 10 max, own row | 0.003 | 0.000 | 0.32 |
+| Lowest output, 0.5 mA load steps in low power (V) | lp_step | 1.15 min, own row | 1.023 | 1.044 | 1.009 |
+| Highest output, 0.5 mA load steps in low power (V) | lp_step | 1.25 max, own row | 1.345 | 1.323 | 1.352 |
 | Shutdown leakage at 85 C, worse of output floating and held at 0 V (uA), stretch | shutdown | 2 max | 0.006 | 0.005 | 0.010 |
-| Model's undershoot against the transistors' (%) | model | 20 max | 3.11 | 4.67 | 0.19 |
-| Model's undershoot, 0.5 to 2 mA in 1 us (mV) | model | 180 max, own row | 32.57 | 25.97 | 36.58 |
+| Model's undershoot against the transistors' (%) | model | 20 max | 3.23 | 4.94 | 0.28 |
+| Model's wake-up against the transistors' (%) | model | 15 max, own row | 3.24 | 0.90 | 3.21 |
+| Model's undershoot, 0.5 to 2 mA in 1 us (mV) | model | 180 max, own row | 32.40 | 25.90 | 36.35 |
 | Model's settled output before the step (V) | model | 1.15 to 1.25, own row | 1.2016 | 1.2014 | 1.2022 |
 
 The 85 C PSRR row is run at ss_cold with the temperature at 85 C, and the shutdown row at 85 C at
 every corner. The bias start-up after the slow ramp reads 0 because the bias reaches 90 % of its
 current before the ramp reaches 98 % of the supply. High speed at no load, which nothing relies on,
-read 28 to 30 degrees in the stability runs. The rows' margins are read with the extraction's
+read 29 to 31 degrees in the stability runs. The rows' margins are read with the extraction's
 spurious coupling of metal4 over metal3 inside the MIM array (0.76 pF from gate to vout); without it
-they fall by 0.7 to 1.1 degrees (runs/mim_coupling).
+they are 0.7 to 1.0 degrees lower (runs/mim_coupling). The quiescent bench also prints the ground current in high speed
+at 2 mA, 60.6 uA at tt, which no row holds; the short_circuit bench prints the supply's peak after
+the short, 124.5 to 175.5 mA for under 0.4 us, while the limiter pulls up a gate that the output's fall
+has coupled down through Cc.
 
 The drawn cells are also signed off alone, each in a configuration of kind analog with DRC (the
 kit's KLayout deck and Magic's full rules), LVS and rows on the block loaded by its next stage, in
@@ -159,32 +167,32 @@ the runs `signoff run signoff/ldo_error_amp.toml` and `signoff run signoff/ldo_m
 | Tail's floor, high speed, iref 1 uA, mismatch (uA) | ldo_mode_mirror | 0.9 to 1.4 | 1.044 to 1.170 | 1.003 to 1.148 | 1.075 to 1.185 |
 | Tail current, low power, iref 1 uA, mismatch (uA) | ldo_mode_mirror | 0.1 to 0.15 | 0.1233 to 0.1341 | 0.1186 to 0.1312 | 0.1281 to 0.1377 |
 
-Outside CI, every bench was also run once at four crossings of the specification's ranges (ss at
--40 C and 1.6 V with typical passives, and with res and cap low; ff at 85 C and 1.6 V with typical
-passives; ff at 85 C and 1.95 V with res and cap high) by `make crossings`, recorded in
-runs/crossings with its misses in runs/crossings/misses.md.
+Outside CI, every bench was also run once at six crossings of the specification's ranges by
+`make crossings`, recorded in runs/crossings with its misses in runs/crossings/misses.md.
 
 Not met: the low-power load steps (lp_step, rows of the project's own), because a 0.5 mA step with
 1 us edges inside low power moves the output by 0.15 to 0.2 V before the tail can slew the gate; the
-gate boost helps the falling output (1.008 V against 0.930 V before) but not the rising one, and the
-slope path that the plan gives this case is the next step. Both rows stand in signoff/pending.
+gate boost helps the falling output but not the rising one, and the slope path that the plan gives
+this case is the next step. Both rows stand in signoff/pending.
 
 ## Model
 
 model/ldo.va is a continuous-time Verilog-A model of the whole regulator for OpenVAF, with the top
 level's ports. Its amplifier is a transconductance whose gm follows the tail, the tail being the
 mode's floor plus the clamped copy of the pass current; the gate boost is a current into the gate
-that fades in with the error at fb and out with the copy's level; the pass device follows an
-exponential-to-square-law fit of the gate drive with the threshold lowered by the drain; the divider
-with Cff, lags for the bias and the mirror, and a smooth current clamp complete it. The bench model
-of signoff/ldo.toml (`python3 -m model.bench`) fits every parameter at the corner from block runs
+that fades in with the error at fb and out as a lagged switch on the copy's level, with the kick that
+its own bias takes when the sink turns on; the pass device follows an exponential-to-square-law fit
+of the gate drive with the threshold lowered by the drain, and a gate capacitance that follows the
+drive; the divider with Cff, lags for the bias and the mirror, and a smooth current clamp that waits
+for the start-up of the limiter's reference and follows vout complete it. The bench model of
+signoff/ldo.toml (`python3 -m model.bench`) fits every parameter at the corner from block runs
 through the corner's netlist (model/decks: the pass device alone; the bias, mode mirror and amplifier
-in each mode; the tail copy; the gate boost; the bias, limiter and pass device in limit), compiles
-the model with openvaf, and runs benches/load_step.sp with the transistors and with the model. The
-model's undershoot is within 4.7 % of the transistors' at every corner in the run
-`signoff run signoff/ldo.toml` (Results). Its wake-up differs from the transistors' by -24 to +10 %
-(datasheet, Behavioural model), because it leaves out the start-up of the limiter's reference.
-`make duty-record` runs the fitted model through long duty cycles and records them in
+in each mode; the tail copy; the gate boost with its level node's loads; the bias into the limiter
+from en; the bias, limiter and pass device in limit at four loads), compiles the model with openvaf,
+and runs benches/load_step.sp and benches/wake.sp with the transistors and with the model. In the
+run `signoff run signoff/ldo.toml` (Results) the model's undershoot is within 4.9 % of the
+transistors' and its wake-up within 3.3 % at every corner. `make duty-record` runs the fitted model
+through long duty cycles, checks their first two cycles on the transistors, and records both in
 runs/duty_record; the datasheet lists the fitted parameters and what the records show.
 
 ## Sign-off
@@ -217,13 +225,16 @@ its python3. A user without a writable HOME gets one in build/home, where xschem
     make signoff    # netlists the leaf cells, draws the layouts and runs the three sign-offs
     make test       # the same build, then the tests
 
-`make sizing` reruns the joint sizing (about 32 minutes on eight cores) and writes its record to
-runs/sizing. `make crossings` runs every bench once at four crossings of the specification's ranges
+`make sizing` reruns the joint sizing and writes its record to runs/sizing; with the wake-up scored
+at four pairings, 40 individuals over 20 generations are estimated at about 41 minutes on eight cores
+from one timed evaluation (the Makefile's note), and the recorded run predates that scoring.
+`make crossings` runs every bench once at six crossings of the specification's ranges
 and writes runs/crossings. `make pictures` redraws the layout pictures under doc/ (it needs the
 klayout Python module, in PYTHON_EXE). `make curves` reruns the benches that the datasheet's curves
 come from and redraws them under doc/. `make duty-record` fits the model at tt (DUTY_CORNER chooses
-another corner) and records its long duty cycles in runs/duty_record. `python3 runs/mim_coupling/run.py`
-reruns the margins without the MIM array's spurious coupling. `bash .ci/run` is what CI runs: the
+another corner) and records its long duty cycles, with two cycles on the transistors, in
+runs/duty_record. runs/sense_ratio holds the sense ratio's mismatch run with its command, and
+`python3 runs/mim_coupling/run.py` reruns the margins without the MIM array's spurious coupling. `bash .ci/run` is what CI runs: the
 build, the tests, every configuration in signoff/, and the pending list. It installs make, patch and
 python3-venv with apt-get where they are missing, and runs with an empty HOME.
 
@@ -236,6 +247,6 @@ python3-venv with apt-get where they are missing, and runs with an empty HOME.
 | sizing | the optimizer: cost, adaptive genetic algorithm, ngspice runner, and the regulator's sizing problem |
 | model | the Verilog-A model, its block decks, the fit and the model bench, and the duty-cycle record |
 | signoff | configurations, locked limits and the pending list |
-| runs | recorded runs: the sizing, the crossings, the model's duty cycles, the mirror's stress distances and the margins without the MIM coupling |
+| runs | recorded runs: the sizing, the crossings, the model's duty cycles, the mirror's stress distances, the margins without the MIM coupling and the sense ratio's mismatch |
 | doc | datasheet, design notes, design review, curves and layout pictures with their scripts |
 | tests | pytest tests, their cases, and the planted faults |

@@ -5,7 +5,7 @@
     signoff sim runs/crossings/crossings.toml duty_cycle --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/duty_cycle
     exit 0
 
-    duty_cycle ss_cold_passives_typical: wake_high_min=1.2003, wake_high_max=1.2003, high_half_min=1.2006, high_half_max=1.2006, low_half_min=1.2004, low_half_max=1.2004, low_tenth_min=1.2006, low_tenth_max=1.2006, asleep_min_v=1.7366e-09, rewake_min=1.2003, rewake_max=1.2003, error_mv=0.61
+    duty_cycle ss_cold_passives_typical: wake_high_min=1.2003, wake_high_max=1.2003, high_half_min=1.2006, high_half_max=1.2006, low_half_min=1.2004, low_half_max=1.2004, low_tenth_min=1.2006, low_tenth_max=1.2006, asleep_min_v=1.7178e-09, rewake_min=1.2003, rewake_max=1.2003, error_mv=0.61
     row function_typical, met on the schematic: 0.61 mV (at most 50) at ss_cold_passives_typical
     row function, met on the schematic: 0.61 mV (at most 50) at ss_cold_passives_typical
 
@@ -14,64 +14,66 @@
     signoff sim runs/crossings/crossings.toml regulation --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/regulation
     exit 0
 
-    regulation ss_cold_passives_typical vdd=1.6: high_half_min=1.2006, high_half_max=1.2006, high_full_min=1.2003, high_full_max=1.2003, low_half_min=1.2004, low_half_max=1.2004, low_none_min=1.2014, low_none_max=1.2014, high_half_early=1.2006, high_half_late=1.2006, high_full_early=1.2003, high_full_late=1.2003, low_half_early=1.2004, low_half_late=1.2004, low_none_early=1.2014, low_none_late=1.2014, drift_mv=0, boost_high_half=4.8843e-07, boost_high_full=4.2459e-07, boost_low_half=4.8593e-07, boost_low_none=6.8666e-07, boost_idle_na=6.8666e-07, vout_min_v=1.2003, vout_max_v=1.2014
-    regulation ss_cold_passives_typical vdd=1.95: high_half_min=1.2006, high_half_max=1.2006, high_full_min=1.2003, high_full_max=1.2003, low_half_min=1.2005, low_half_max=1.2005, low_none_min=1.2013, low_none_max=1.2013, high_half_early=1.2006, high_half_late=1.2006, high_full_early=1.2003, high_full_late=1.2003, low_half_early=1.2005, low_half_late=1.2005, low_none_early=1.2013, low_none_late=1.2013, drift_mv=0, boost_high_half=8.7875e-07, boost_high_full=7.854e-07, boost_low_half=8.777e-07, boost_low_none=1.1776e-06, boost_idle_na=1.1776e-06, vout_min_v=1.2003, vout_max_v=1.2013
+    regulation ss_cold_passives_typical vdd=1.6: high_half_min=1.2006, high_half_max=1.2006, high_full_min=1.2003, high_full_max=1.2003, low_half_min=1.2004, low_half_max=1.2004, low_none_min=1.2014, low_none_max=1.2014, high_half_early=1.2006, high_half_late=1.2006, high_full_early=1.2003, high_full_late=1.2003, low_half_early=1.2004, low_half_late=1.2004, low_none_early=1.2014, low_none_late=1.2014, drift_mv=0, boost_high_half=4.869e-07, boost_high_full=4.2459e-07, boost_low_half=4.859e-07, boost_low_none=6.8402e-07, boost_idle_na=6.8402e-07, vout_min_v=1.2003, vout_max_v=1.2014
+    regulation ss_cold_passives_typical vdd=1.95: high_half_min=1.2006, high_half_max=1.2006, high_full_min=1.2003, high_full_max=1.2003, low_half_min=1.2005, low_half_max=1.2005, low_none_min=1.2013, low_none_max=1.2013, high_half_early=1.2006, high_half_late=1.2006, high_full_early=1.2003, high_full_late=1.2003, low_half_early=1.2005, low_half_late=1.2005, low_none_early=1.2013, low_none_late=1.2013, drift_mv=0, boost_high_half=8.7966e-07, boost_high_full=7.854e-07, boost_low_half=8.7765e-07, boost_low_none=1.1737e-06, boost_idle_na=1.1737e-06, vout_min_v=1.2003, vout_max_v=1.2013
     row vout_low, met on the schematic: 1.20027 V (at least 1.15) at ss_cold_passives_typical vdd=1.6; 2 values from 1.2003 to 1.2003
-    row vout_high, met on the schematic: 1.20139 V (at most 1.25) at ss_cold_passives_typical vdd=1.6; 2 values from 1.2013 to 1.2014
+    row vout_high, met on the schematic: 1.20137 V (at most 1.25) at ss_cold_passives_typical vdd=1.6; 2 values from 1.2013 to 1.2014
 
 ## stability
 
     signoff sim runs/crossings/crossings.toml stability --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/stability
     exit 0
 
-    stability ss_cold_passives_typical: settled=2.0931e-07..1.6953e-05, crossing=18027..1.2264e+06, phase_at=-152.22..-106.97, tail_op_error=0.00087836, pm_hs_deg=68.714, pm_hs_light_deg=60.314, pm_lp_deg=55.994, pm_hs_noload_deg=27.785
-    row pm_high_speed, met on the schematic: 68.714 deg (at least 45) at ss_cold_passives_typical
-    row pm_low_power, met on the schematic: 55.9943 deg (at least 45) at ss_cold_passives_typical
-    row pm_hs_light, met on the schematic: 60.3143 deg (at least 45) at ss_cold_passives_typical
+    stability ss_cold_passives_typical: settled=2.129e-07..1.6957e-05, start_value=1.1761e-09..1.6, crossing=18315..1.2271e+06, phase_at=-151.22..-106.92, tail_op_error=0.00041074, pm_hs_deg=68.766, pm_hs_light_deg=60.474, pm_lp_deg=57.212, pm_hs_noload_deg=28.78
+    row pm_high_speed, met on the schematic: 68.7659 deg (at least 45) at ss_cold_passives_typical
+    row pm_low_power, met on the schematic: 57.2115 deg (at least 45) at ss_cold_passives_typical
+    row pm_hs_light, met on the schematic: 60.4742 deg (at least 45) at ss_cold_passives_typical
 
 ## current_limit
 
     signoff sim runs/crossings/crossings.toml current_limit --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/current_limit
     exit 0
 
-    current_limit ss_cold_passives_typical: idle_ua=0.00010127, tripped=7.0142e-05, trip_ma=4.0012, held_vout=0.71536, pm_deg=93.97
-    row pm_current_limit, met on the schematic: 93.97 deg (at least 45) at ss_cold_passives_typical
+    current_limit ss_cold_passives_typical: idle_ua=9.2837e-09, tripped=6.8559e-05, trip_ma=3.9184, held_vout=0.45736, pm_deg=100.96
+    row pm_current_limit, met on the schematic: 100.96 deg (at least 45) at ss_cold_passives_typical
 
 ## load_step
 
     signoff sim runs/crossings/crossings.toml load_step --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/load_step
     exit 0
 
-    load_step ss_cold_passives_typical: before=1.2006, lowest=1.1771, undershoot_mv=23.484
-    row undershoot, met on the schematic: 23.484 mV (at most 180) at ss_cold_passives_typical
+    load_step ss_cold_passives_typical: before=1.2006, lowest=1.1773, undershoot_mv=23.347
+    row undershoot, met on the schematic: 23.347 mV (at most 180) at ss_cold_passives_typical
 
 ## wake
 
     signoff sim runs/crossings/crossings.toml wake --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/wake
     exit 0
 
-    wake ss_cold_passives_typical: en_rise=5.005e-06, final=1.2003, entered=8.2791e-06, peak=1.2307, left_high=8.4393e-06, supply_peak=-0.0029418, inrush_ma=2.9418, wake_us=3.4342
-    row wake_time, met on the schematic: 3.434237 us (at most 5) at ss_cold_passives_typical
-    row inrush, met on the schematic: 2.941847 mA (at most 6) at ss_cold_passives_typical
+    wake ss_cold_passives_typical vdd=1.6: en_rise=5.005e-06, final=1.2003, entered=7.8094e-06, peak=1.231, left_high=7.9713e-06, supply_peak=-0.0029571, inrush_ma=2.9571, wake_us=2.9663
+    wake ss_cold_passives_typical vdd=1.8: en_rise=5.005e-06, final=1.2003, entered=7.642e-06, peak=1.2303, left_high=7.7952e-06, supply_peak=-0.0029742, inrush_ma=2.9742, wake_us=2.7901
+    wake ss_cold_passives_typical vdd=1.95: en_rise=5.005e-06, final=1.2003, entered=7.6086e-06, peak=1.2303, left_high=7.7614e-06, supply_peak=-0.0029813, inrush_ma=2.9813, wake_us=2.7564
+    row wake_time, met on the schematic: 2.966309 us (at most 5) at ss_cold_passives_typical vdd=1.6; 3 values from 2.7564 to 2.9663
+    row inrush, met on the schematic: 2.981278 mA (at most 6) at ss_cold_passives_typical vdd=1.95; 3 values from 2.9571 to 2.9813
 
 ## psrr
 
     signoff sim runs/crossings/crossings.toml psrr --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/psrr
     exit 0
 
-    psrr ss_cold_passives_typical: settled=9.9937e-07, rejection_at=42.386, bias_op_error=3.018e-07, psrr_db=42.386
-    psrr ss_cold_passives_typical temp=85: settled=1.0051e-06, rejection_at=40.024, bias_op_error=2.0534e-08, psrr_db=40.024
-    row psrr, met on the schematic: 42.38639 dB (at least 34) at ss_cold_passives_typical
-    row psrr_hot, met on the schematic: 40.02426 dB (at least 34) at ss_cold_passives_typical temp=85
+    psrr ss_cold_passives_typical: settled=9.9937e-07, start_value=1.0218e-07..1.6, rejection_at=42.39, bias_op_error=4.4601e-07, psrr_db=42.39
+    psrr ss_cold_passives_typical temp=85: settled=1.0052e-06, start_value=-1.9936e-06..1.6, rejection_at=40.029, bias_op_error=2.8066e-05, psrr_db=40.029
+    row psrr, met on the schematic: 42.39043 dB (at least 34) at ss_cold_passives_typical
+    row psrr_hot, met on the schematic: 40.02916 dB (at least 34) at ss_cold_passives_typical temp=85
 
 ## quiescent
 
     signoff sim runs/crossings/crossings.toml quiescent --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/quiescent
     exit 0
 
-    quiescent ss_cold_passives_typical: high_ground=4.732e-05, low_ground=1.9882e-05, low_start=1.9882e-05, low_end=1.9882e-05, iq_hs_ua=47.32, iq_lp_ua=19.882, iq_lp_drift_ua=0
-    row iq_low_power, met on the schematic: 19.88195 uA (at most 30) at ss_cold_passives_typical
-    row iq_high_speed, met on the schematic: 47.32044 uA (at most 150) at ss_cold_passives_typical
+    quiescent ss_cold_passives_typical: full_ground=5.8692e-05, high_ground=3.1753e-05, low_ground=2.0635e-05, low_start=2.0635e-05, low_end=2.0635e-05, ground_full_ua=58.692, iq_hs_ua=31.753, iq_lp_ua=20.635, iq_lp_drift_ua=0
+    row iq_low_power, met on the schematic: 20.63503 uA (at most 30) at ss_cold_passives_typical
+    row iq_high_speed, met on the schematic: 31.75275 uA (at most 150) at ss_cold_passives_typical
 
 ## divider
 
@@ -86,16 +88,20 @@
     signoff sim runs/crossings/crossings.toml bias_start --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/bias_start
     exit 0
 
-    bias_start ss_cold_passives_typical: edge_final=9.9944e-07, fast_final=9.9943e-07, en_rise=5.005e-06, edge_started=5.1688e-06, fast_started=1.2984e-06, vout_peak_v=1.2989, start_edge_us=0.16374, start_fast_us=0.29844, zero_start_ratio=0.99999, start_us=0.29844
-    row bias_startup, met on the schematic: 0.298443 us (at most 2) at ss_cold_passives_typical
-    row vout_peak, met on the schematic: 1.298875 V (at most 1.35) at ss_cold_passives_typical
+    bias_start ss_cold_passives_typical: edge_final=9.9943e-07, fast_final=9.9943e-07, en_rise=5.005e-06, edge_started=5.161e-06, fast_started=1.2598e-06, vout_peak_v=1.285, edge_limit_final=1.1412e-06, fast_limit_final=1.1412e-06, edge_limit_started=5.2838e-06, fast_limit_started=1.4349e-06, start_edge_us=0.15597, start_fast_us=0.25976, limit_edge_us=0.2788, limit_fast_us=0.43488, zero_start_ratio=1, zero_limit_ratio=1, start_us=0.25976, ilim_start_us=0.43488
+    bias_start ss_cold_passives_typical vdd=1.6: edge_final=9.9943e-07, fast_final=9.9943e-07, en_rise=5.005e-06, edge_started=5.161e-06, fast_started=1.2598e-06, vout_peak_v=1.285, edge_limit_final=1.1412e-06, fast_limit_final=1.1412e-06, edge_limit_started=5.2838e-06, fast_limit_started=1.4349e-06, start_edge_us=0.15597, start_fast_us=0.25976, limit_edge_us=0.2788, limit_fast_us=0.43488, zero_start_ratio=1, zero_limit_ratio=1, start_us=0.25976, ilim_start_us=0.43488
+    bias_start ss_cold_passives_typical vdd=1.8: edge_final=1.0265e-06, fast_final=1.0265e-06, en_rise=5.005e-06, edge_started=5.1059e-06, fast_started=1.1134e-06, vout_peak_v=1.3209, edge_limit_final=1.1585e-06, fast_limit_final=1.1585e-06, edge_limit_started=5.2046e-06, fast_limit_started=1.282e-06, start_edge_us=0.10085, start_fast_us=0.11342, limit_edge_us=0.19958, limit_fast_us=0.28204, zero_start_ratio=1, zero_limit_ratio=1, start_us=0.11342, ilim_start_us=0.28204
+    bias_start ss_cold_passives_typical vdd=1.95: edge_final=1.0461e-06, fast_final=1.0461e-06, en_rise=5.005e-06, edge_started=5.0744e-06, fast_started=1.0132e-06, vout_peak_v=1.3202, edge_limit_final=1.1709e-06, fast_limit_final=1.1709e-06, edge_limit_started=5.1476e-06, fast_limit_started=1.1455e-06, start_edge_us=0.069342, start_fast_us=0.013221, limit_edge_us=0.1426, limit_fast_us=0.14548, zero_start_ratio=1, zero_limit_ratio=1, start_us=0.069342, ilim_start_us=0.14548
+    row bias_startup, met on the schematic: 0.25976 us (at most 2) at ss_cold_passives_typical
+    row vout_peak, met on the schematic: 1.285044 V (at most 1.35) at ss_cold_passives_typical
+    row ilim_startup, met on the schematic: 0.434883 us (at most 1) at ss_cold_passives_typical vdd=1.6; 3 values from 0.14548 to 0.43488
 
 ## bias_ramp
 
     signoff sim runs/crossings/crossings.toml bias_ramp --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/bias_ramp
     exit 0
 
-    bias_ramp ss_cold_passives_typical: final=9.9943e-07, started=0.0079296, near_end=0.0098, lag_us=-1870.5, start_us=0
+    bias_ramp ss_cold_passives_typical: final=9.9943e-07, started=0.0079295, near_end=0.0098, lag_us=-1870.5, start_us=0
     row bias_ramp_startup, met on the schematic: 0 us (at most 2) at ss_cold_passives_typical
 
 ## shutdown
@@ -103,34 +109,43 @@
     signoff sim runs/crossings/crossings.toml shutdown --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/shutdown
     exit 0
 
-    shutdown ss_cold_passives_typical temp=85: floating_leak=-4.7107e-09, held_leak=-7.6226e-10, floating_vout=0.028831, floating_ua=0.0047107, held_ua=0.00076226, leak_ua=0.0047107
-    row shutdown_leakage, met on the schematic: 0.004710745 uA (at most 2) at ss_cold_passives_typical temp=85
+    shutdown ss_cold_passives_typical temp=85: floating_leak=-4.6817e-09, held_leak=-8.0439e-10, floating_vout=0.02828, floating_ua=0.0046817, held_ua=0.00080439, leak_ua=0.0046817
+    row shutdown_leakage, met on the schematic: 0.004681668 uA (at most 2) at ss_cold_passives_typical temp=85
 
 ## handover
 
     signoff sim runs/crossings/crossings.toml handover --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/handover
     exit 0
 
-    handover ss_cold_passives_typical: vout_min_v=1.1771, vout_max_v=1.2259
-    row handover_low, met on the schematic: 1.177139 V (at least 1.15) at ss_cold_passives_typical
-    row handover_high, met on the schematic: 1.225922 V (at most 1.25) at ss_cold_passives_typical
+    handover ss_cold_passives_typical: vout_min_v=1.1773, vout_max_v=1.2258
+    row handover_low, met on the schematic: 1.177278 V (at least 1.15) at ss_cold_passives_typical
+    row handover_high, met on the schematic: 1.2258 V (at most 1.25) at ss_cold_passives_typical
 
 ## lp_step
 
     signoff sim runs/crossings/crossings.toml lp_step --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/lp_step
     exit 1
 
-    lp_step ss_cold_passives_typical: vout_min_v=1.0424, vout_max_v=1.3209
-    row lp_step_low, missed on the schematic: 1.042394 V (at least 1.15) at ss_cold_passives_typical
-    row lp_step_high, missed on the schematic: 1.320931 V (at most 1.25) at ss_cold_passives_typical
+    lp_step ss_cold_passives_typical: vout_min_v=1.0414, vout_max_v=1.3186
+    row lp_step_low, missed on the schematic: 1.041402 V (at least 1.15) at ss_cold_passives_typical
+    row lp_step_high, missed on the schematic: 1.318631 V (at most 1.25) at ss_cold_passives_typical
+
+## short_circuit
+
+    signoff sim runs/crossings/crossings.toml short_circuit --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/short_circuit
+    exit 0
+
+    short_circuit ss_cold_passives_typical: before_ma=0.53175, short_peak_ma=121.31, settling_ma=3.6083, settled_ma=3.6083, short_vout=0.003381, short_vout_mv=3.381, short_drift=2.7714e-06, short_ma=3.6083
+    row short_circuit, met on the schematic: 3.608283 mA (at most 5) at ss_cold_passives_typical
 
 ## model
 
     signoff sim runs/crossings/crossings.toml model --corner ss_cold_passives_typical --samples 0 --out build/crossings/ss_cold_passives_typical/model
     exit 0
 
-    model ss_cold_passives_typical: undershoot_error_pct=4.4924, undershoot_error_signed_pct=4.4924, transistor_undershoot_mv=23.484, model_undershoot_mv=24.539, model_vout_v=1.2014, transistor_vout_v=1.2006, model_inrush_ma=2.7848, transistor_inrush_ma=2.9419, model_wake_us=3.6952, transistor_wake_us=3.4342, pass_fit_error_pct=2.7827, copy_fit_error_pct=4.0495, pair_fit_error_pct=8.4282
-    row model_undershoot, met on the schematic: 4.49242 % (at most 20) at ss_cold_passives_typical
+    model ss_cold_passives_typical: undershoot_error_pct=4.5573, undershoot_error_signed_pct=4.5573, transistor_undershoot_mv=23.347, model_undershoot_mv=24.411, model_vout_v=1.2014, transistor_vout_v=1.2006, model_inrush_ma=2.7901, transistor_inrush_ma=2.9571, model_wake_us=2.9294, transistor_wake_us=2.9663, wake_error_pct=1.2442, wake_error_signed_pct=-1.2442, pass_fit_error_pct=2.7827, copy_fit_error_pct=4.0495, pair_fit_error_pct=8.4282, limit_fit_error_pct=36.243
+    row model_undershoot, met on the schematic: 4.55733 % (at most 20) at ss_cold_passives_typical
     row model_vout_low, met on the schematic: 1.20139 V (at least 1.15) at ss_cold_passives_typical
     row model_vout_high, met on the schematic: 1.20139 V (at most 1.25) at ss_cold_passives_typical
-    row model_undershoot_limit, met on the schematic: 24.539 mV (at most 180) at ss_cold_passives_typical
+    row model_undershoot_limit, met on the schematic: 24.411 mV (at most 180) at ss_cold_passives_typical
+    row model_wake_error, met on the schematic: 1.24424 % (at most 15) at ss_cold_passives_typical
