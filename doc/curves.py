@@ -21,6 +21,10 @@ SCRATCH = Path("build/curves")
 REGULATION_DECK = Path("doc/curves/load_regulation.sp")
 SIMULATORS = 2
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+# A bench with rows at several supplies runs each corner once a supply, in CORNER_vdd_V; its curve
+# is the run at the corner's own supply.
+CORNER_SUPPLY = {"tt": "1.8", "ss_cold": "1.6", "ff_hot": "1.95"}
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 CELLS = "amplifier and mode mirror extracted (C), other cells schematic"
 WIDTH_INCHES, HEIGHT_INCHES, DOTS_PER_INCH = 6.4, 4.0, 100
@@ -54,9 +58,17 @@ def signoff_sim(bench, corners, outputs=("run.sp", "cells.spice", "run.log")):
         raise CurveFailed(f"{' '.join(command)} exited {result.returncode}; its output is in {log}")
     for corner in corners:
         for name in outputs:
-            if not (out / "spec" / bench / corner / name).exists():
+            if not (spec_folder(out, bench, corner) / name).exists():
                 raise CurveFailed(f"{' '.join(command)} left no {name} for {corner} in {out}")
     return out, f"signoff sim {CONFIG} {bench} --corner {','.join(corners)}"
+
+
+def spec_folder(signoff_folder, bench, corner):
+    """The run of a corner in a signoff sim folder: the corner's own, or the one at its own supply."""
+    runs = signoff_folder / "spec" / bench
+    if (runs / corner).is_dir():
+        return runs / corner
+    return runs / f"{corner}_vdd_{CORNER_SUPPLY[corner]}"
 
 
 def run_folder(signoff_folder, bench, corner, curve):
@@ -64,7 +76,7 @@ def run_folder(signoff_folder, bench, corner, curve):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(signoff_folder / "spec" / bench / corner / "cells.spice", folder)
+    shutil.copy(spec_folder(signoff_folder, bench, corner) / "cells.spice", folder)
 
     # the sign-off tool's own init file, with one thread a simulator
     spice_init = (signoff_folder / "spice" / ".spiceinit").read_text()
@@ -89,7 +101,7 @@ def with_output(deck, saves, writes):
 
 
 def prepared_deck(signoff_folder, bench, corner):
-    return (signoff_folder / "spec" / bench / corner / "run.sp").read_text()
+    return (spec_folder(signoff_folder, bench, corner) / "run.sp").read_text()
 
 
 def simulate(folder):

@@ -186,9 +186,9 @@ amplifier and the mode mirror are extracted and the other cells schematic, as in
 
 .. figure:: curve_wake.png
 
-   Wake-up in high speed into 600 ohm at the three corners: en, the output and the pass gate
-   (dashed), and the supply current, from ``signoff sim signoff/ldo.toml wake --corner
-   tt,ss_cold,ff_hot``.
+   Wake-up in high speed into 600 ohm at the three corners, each at its own supply: en, the output
+   and the pass gate (dashed), and the supply current, from ``signoff sim signoff/ldo.toml wake
+   --corner tt,ss_cold,ff_hot``.
 
 .. figure:: curve_load_step.png
 
@@ -328,41 +328,41 @@ first two cycles of each set on the transistors and writes them beside the recor
 =============================  ===========  ===========  ===========
 Figure                         tt           ss_cold      ff_hot
 =============================  ===========  ===========  ===========
-Wake-up, high speed (us)       3.04 to      3.60 to      2.09 to
-                               3.19         3.69         2.40
-Wake-up, low-power set (us)    3.91 to      5.15 to      2.97 to
-                               4.01         5.24         3.04
-Output after the wake, high    1.153 to     1.153 to     1.154 to
+Wake-up, high speed (us)       3.04 to      3.54 to      2.10 to
+                               3.19         3.70         2.40
+Wake-up, low-power set (us)    3.91 to      5.12 to      2.96 to
+                               4.01         5.18         3.03
+Output after the wake, high    1.169 to     1.152 to     1.156 to
 speed set (V)                  1.237        1.230        1.241
-Output after the wake, low     1.159 to     1.155 to     1.152 to
+Output after the wake, low     1.152 to     1.159 to     1.152 to
 power set (V)                  1.263        1.250        1.271
 Worst settled error (mV)       1.75         1.45         2.45
-Supply awake, high speed (uA)  1252         1239         1274
+Supply awake, high speed (uA)  1252         1239         1276
 Supply asleep, high speed      0.25         0.27         0.33
 set (uA)
-Supply over the cycle, high    251          248          255
+Supply over the cycle, high    251          248          256
 speed (uA)
 Supply over the cycle, low     54.9         54.3         55.5
 power (uA)
 Failed cycles, high speed set  0            0            0
 Failed cycles, low-power set   1000         1000         1000
-Transistors' first two wakes,  2.85, 2.93   3.54, 3.45   2.39, 2.12
+Transistors' first two wakes,  3.04, 2.91   3.83, 3.36   2.40, 2.11
 high speed (us)
-Transistors' first two wakes,  3.75, 3.85   4.94, 4.91   2.89, 2.90
+Transistors' first two wakes,  3.69, 3.85   5.10, 5.05   2.90, 2.90
 low-power set (us)
-Transistors' failed cycles of  2            0            2
+Transistors' failed cycles of  2            2            2
 the low-power set, of two
 =============================  ===========  ===========  ===========
 
 At tt and ff_hot every cycle of the low-power set fails the same way, in the model and in the
 transistors' two cycles: 21 us after en, 1 us after its load steps from 0.5 to 0.1 mA inside low
 power, the output rises above 1.25 V (1.263 and 1.271 V in the model, 1.261 and 1.269 V on the
-transistors), which is the lp_step failure. At ss_cold the model's low-power set wakes in 5.15 to
-5.24 us, over the 5 us that the record applies to every wake, and fails every cycle for it, while
-the transistors' two cycles wake in 4.94 and 4.91 us and pass; that wake is into a 0.5 mA current
-load, which the specification's 600 ohm wake does not cover. The model's wake in the duty deck lies
--0.6 to +11.9 % from the transistors' cycle for cycle. The high-speed set has no failure at any
-corner.
+transistors), which is the lp_step failure. At ss_cold the same set wakes in high speed into a
+0.5 mA current load in 5.12 to 5.18 us in the model and 5.10 and 5.05 us on the transistors, over
+the 5 us that the record applies to every wake, and fails every cycle for it. The specification's
+wake-up is into 600 ohm, which the wake bench holds at 3.55 us at ss_cold; a wake into 0.5 mA at
+ss_cold is slower, no row holds it, and its cause has not been run down. The model's wake in the duty deck lies -5.9 to +8.6 % from the transistors'
+cycle for cycle. The high-speed set has no failure at any corner.
 
 Not met
 -------

@@ -410,6 +410,11 @@ settles the powered regulator; alone, that fallback read the PSRR with res and c
 the high-speed margin reads 66.6 to 67.6 degrees and the PSRR 40.1 to 41.2 dB over res and cap low,
 typical and high.
 
+With the limiter's switched sense and the bias's kick in the circuit, Newton fails from the nodesets
+in three of the stability bench's cases and in the psrr bench at tt, and those operating points come
+from the flattened fallback, which signoff notes. Each such case's tail current is still within 1 %
+of the settled transient's, which the benches check before they print a figure.
+
 The limiter's reference at -40 C
 --------------------------------
 

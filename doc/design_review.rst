@@ -378,9 +378,10 @@ R6-8, the supply step at light load, belongs to the slope boost and is not built
        capacitance follows its drive. The model bench prints wake_error_pct; the duty record runs
        two cycles of each set on the transistors beside the model's.
      - row model_wake_error; runs/duty_record
-     - Wake error 0.9 to 3.3 %. The transistors' first cycles wake in 2.1 to 3.5 us in the
-       high-speed set and 2.9 to 4.9 us in the low-power set; at ss_cold the model's low-power
-       wake reads 5.15 to 5.24 us against the transistors' 4.91 and 4.94 us.
+     - Wake error 0.9 to 3.3 %. The transistors' first cycles wake in 2.1 to 3.8 us in the
+       high-speed set and 2.9 to 5.1 us in the low-power set, whose wake into 0.5 mA at ss_cold
+       takes 5.05 and 5.10 us on the transistors and 5.12 to 5.18 us in the model; no row holds
+       that case.
    * - R6-5
      - Tests that could not fail: capacitances compared with rel only, and no test of the sizing
        deck's measures, the inrush constraint's sense, the model bench's comparison or
@@ -389,7 +390,10 @@ R6-8, the supply step at light load, belongs to the slope boost and is not built
      - abs=0 on small quantities; tests with known answers for each; the parametrised constant
        replaced by a computed answer.
      - tests/
-     - Each listed slip, tried on a copy, now fails the tests (closing record of the change).
+     - Tried on a copy, each slip fails the tests: Cff, level_cap and three device capacitances
+       doubled, miller_cap from the low-power run, PSRR's sign dropped, the wake time doubled, the
+       inrush constraint's sense swapped, step_margin's slow pole halved, the model bench's error
+       halved and its arguments swapped. Before, only one of them failed.
    * - R6-6
      - CI on a fresh Debian machine stopped at pip, had no patch, and failed with an empty HOME for
        a user other than root.
