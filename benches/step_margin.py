@@ -3,11 +3,10 @@
 The file is written by ngspice wrdata: time and value in the first two columns, the first row at the
 step instant holding the settled value before the step. The response is normalised to its final value
 and fitted with a second-order step, A s2(zeta, wn, t) + (1 - A) (1 - exp(-t / tau)). The second term
-takes up a slow doublet, such as the pole of an output held by a resistor and its decoupling, which
-leaves the loop gain only A / (1 - A) over a band above it. The fast part is then the closed loop of a
-two-pole loop of that gain, K / (s^2 + b s + c) with K = A wn^2, b = 2 zeta wn and c = (1 - A) wn^2, and
-the margin is read from that loop. With A = 1 this is the usual relation of zeta to the margin of
-wn^2 / (s (s + 2 zeta wn)).
+takes up a slow doublet, such as the pole of an output held by a resistor and its decoupling. The fit
+is the closed loop T(s) = A wn^2 / (s^2 + 2 zeta wn s + wn^2) + (1 - A) / (1 + s tau) of a unity loop
+L = T / (1 - T), and the margin is the least of 180 degrees plus the phase of L at each frequency where
+|L| = 1. With A = 1 this is the usual relation of zeta to the margin of wn^2 / (s (s + 2 zeta wn)).
 
 usage: python3 benches/step_margin.py [FILE]     (default $SIGNOFF_DIR/step_limit.txt)
 """
@@ -21,6 +20,7 @@ MIN_ROWS = 50
 SETTLED_FRACTION = 0.02
 FIT_RMS_LIMIT = 0.03
 RESAMPLE_POINTS = 400
+GRID_POINTS = 20001
 
 
 class StepError(Exception):
@@ -108,17 +108,43 @@ def fit(time, response):
     return best
 
 
-def phase_margin(zeta, amplitude=1.0):
-    """Phase margin in degrees of the two-pole loop whose closed loop has damping zeta and height amplitude."""
-    gain, damping, pole_product = amplitude, 2 * zeta, 1 - amplitude
-    if gain <= pole_product:
-        raise StepError(f"fast part {amplitude:.2f}: the loop gain never reaches 1")
+def closed_loop(zeta, wn, tau, amplitude, s):
+    """The fitted closed loop T at the complex frequencies s."""
+    fast = wn ** 2 / (s ** 2 + 2 * zeta * wn * s + wn ** 2)
+    slow = 1 / (1 + s * tau) if tau else 0
+    return amplitude * fast + (1 - amplitude) * slow
 
-    # |K / (c - w^2 + j b w)| = 1 is a quadratic in w^2
-    linear = damping ** 2 - 2 * pole_product
-    square = (-linear + np.sqrt(linear ** 2 - 4 * (pole_product ** 2 - gain ** 2))) / 2
-    crossover = np.sqrt(square)
-    return 180 - np.degrees(np.arctan2(damping * crossover, pole_product - square))
+
+def loop_gain(zeta, wn, tau, amplitude, omega):
+    closed = closed_loop(zeta, wn, tau, amplitude, 1j * omega)
+    return closed / (1 - closed)
+
+
+def phase_margin(zeta, wn, tau=0.0, amplitude=1.0):
+    """Least phase margin in degrees, and its crossover in rad/s, of the unity loop whose closed loop is the fit."""
+    lowest = 1e-3 * min(wn, 1 / tau) if tau else 1e-3 * wn
+    omega = np.geomspace(lowest, 1e3 * wn, GRID_POINTS)
+    loop = loop_gain(zeta, wn, tau, amplitude, omega)
+    above = np.abs(loop) > 1
+    if not above[0] or above[-1]:
+        raise StepError("the loop gain does not fall through 1 inside the searched band")
+
+    # the phase unwrapped from the low end, where the loop is an integrator at -90 degrees
+    phase = np.unwrap(np.angle(loop))
+    margins = []
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        low, high = np.log(omega[index]), np.log(omega[index + 1])
+        for _ in range(60):
+            middle = (low + high) / 2
+            if (abs(loop_gain(zeta, wn, tau, amplitude, np.exp(middle))) > 1) == above[index]:
+                low = middle
+            else:
+                high = middle
+        crossover = np.exp(low)
+        angle = np.angle(loop_gain(zeta, wn, tau, amplitude, crossover))
+        angle += 2 * np.pi * np.round((phase[index] - angle) / (2 * np.pi))
+        margins.append((180 + np.degrees(angle), crossover))
+    return min(margins)
 
 
 def main(argv):
@@ -141,10 +167,11 @@ def main(argv):
     print(f"step_margin: zeta {zeta:.3f}, fn {wn / 2 / np.pi:.4g} Hz, fast part {amplitude:.2f},"
           f" slow tau {tau:.3g} s, fit rms {rms:.4f}", file=sys.stderr)
     try:
-        margin = phase_margin(zeta, amplitude)
+        margin, crossover = phase_margin(zeta, wn, tau, amplitude)
     except StepError as error:
         print(f"step_margin: {error}", file=sys.stderr)
         return 1
+    print(f"step_margin: crossover {crossover / 2 / np.pi:.4g} Hz", file=sys.stderr)
     print(f"pm_deg = {margin:.2f}")
     return 0
 

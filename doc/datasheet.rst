@@ -125,7 +125,7 @@ Settled error through a duty cycle (mV)    wake, loads, mode change,   0.59    1
 Phase margin, high speed (deg)             0.5 to 2 mA                 68.3    69.3    69.5    45 min          stability
 Phase margin, high speed (deg)             0.1 mA                      58.7    59.3    62.0    45 min (own)    stability
 Phase margin, low power (deg)              0 to 0.5 mA                 57.4    60.1    61.5    45 min          stability
-Phase margin of the inrush limiter (deg)   held in limit by 150 ohm    99.5    111.0   129.6   45 min          current_limit
+Phase margin of the inrush limiter (deg)   held in limit by 150 ohm    96.3    104.5   124.1   45 min          current_limit
 Limiter trip, mismatch (mA)                20 samples                  3.19    3.83    4.63    3 to 5 (own)    current_limit
 Short circuit, settled (mA)                1 ohm from vout, from       3.12    3.33    3.75    5 max (own)     short_circuit
                                            0.5 mA, supply current

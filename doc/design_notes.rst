@@ -79,7 +79,21 @@ port. Its margin is read from the pull-up current's response to a 1 uA step into
 the output is held in limit by 150 ohm. The textbook relation of overshoot to margin gave 66
 degrees at tt against 87 degrees from a loop broken inside a scratch copy of the cell, because the
 150 ohm and 1 nF pole adds a slow part to the response. benches/step_margin.py fits that slow part
-as well, and agreed with the broken loop within 0.5 to 3.5 degrees at seven corners.
+as well. Reading the margin from the fit's fast part alone agreed with the broken loop within 0.5
+to 3.5 degrees at seven corners; the broken loop has not been rerun against the whole-loop reading
+below.
+
+Margin of the current limit at the knee of its foldback
+-------------------------------------------------------
+
+With the trip folded to 72/128 below about 0.6 V, the 150 ohm hold sets vout at 0.38 to 0.63 V, on
+the knee of the fold. At ff_hot, mismatch sample 16, the fast part of the response fell to 0.47 of
+the step, the fast band's loop gain then stays under 1, and step_margin.py refused the run, which
+voided that sample's trip as well. The margin is now read from the whole fitted closed loop T, as
+the least margin of T / (1 - T) over its crossovers. That sample reads 140 degrees, with its
+crossover among the doublet's frequencies, and the nominal margins read 3 to 7 degrees lower than
+the fast part's: 104.5, 96.3 and 124.1 degrees at tt, ss_cold and ff_hot (signoff sim of
+current_limit at each corner with 20 samples, schematic with the two drawn cells extracted).
 
 Load steps in low power
 -----------------------

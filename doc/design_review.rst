@@ -427,3 +427,10 @@ R6-8, the supply step at light load, belongs to the slope boost and is not built
        margin 66.6 degrees. On the final circuit at sf, -40 C, 1.6 V, res and cap low, typical and
        high (signoff sim of a configuration that includes signoff/ldo.toml and adds those corners):
        high-speed margin 66.6 to 67.6 degrees, PSRR 40.1 to 41.2 dB.
+
+A run of .ci/run in a fresh clone then failed on trip_window_mismatch: at ff_hot, mismatch sample
+16, the limiter held by 150 ohm sat on the knee of its new foldback, the fast part of its step
+response fell to 0.47, and step_margin.py, which read the margin from the fast part alone, found no
+crossover and voided the run. It now reads the least margin of the whole fitted loop; the sample
+reads 140 degrees, the nominal margins 3 to 7 degrees less than before (design notes), and a test
+holds a response of that shape to a closed form.

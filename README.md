@@ -120,7 +120,7 @@ samples at each corner.
 | Phase margin, high speed 0.5 to 2 mA (deg) | stability | 45 min | 69.3 | 69.5 | 68.3 |
 | Phase margin, high speed at 0.1 mA (deg) | stability | 45 min, own row | 59.3 | 62.0 | 58.7 |
 | Phase margin, low power 0 to 0.5 mA (deg) | stability | 45 min | 60.1 | 57.4 | 61.5 |
-| Phase margin of the current limit (deg) | current_limit | 45 min | 111.0 | 99.5 | 129.6 |
+| Phase margin of the current limit (deg) | current_limit | 45 min | 104.5 | 96.3 | 124.1 |
 | Trip current of the current limit, mismatch (mA) | current_limit | 3.0 to 5.0, own row | 3.66 to 3.98 | 3.19 to 3.51 | 4.31 to 4.63 |
 | Settled current into 1 ohm from vout (mA) | short_circuit | 5 max, own row | 3.33 | 3.12 | 3.75 |
 | Undershoot, 0.5 to 2 mA in 1 us (mV) | load_step | 180 max | 31.4 | 24.7 | 36.3 |

@@ -36,5 +36,8 @@ Every other row was met at every crossing. Among the closest: the wake-up 2.42 t
 the quiescent current in low power up to 24.1 uA (ss_cold_passives_low). A first fold of the
 limiter's trip to 84/128 let the short settle at 5.0 mA at ss_cold_passives_low in an earlier run of
 this record; the fold is now 72/128.
+The current limit's margins in these records (97.7 to 134.2 degrees) were read from the fast part
+of the step response alone, before step_margin.py read the whole fitted loop, which reads 3 to 7
+degrees lower at the sign-off corners; this record has not been rerun since.
 The settled output at ff, 85 C, 1.95 V with res and cap high, where an earlier 0.15 um pass device
 lifted low power at no load to 1.258 V, reads 1.203 V at most.
