@@ -401,7 +401,8 @@ R6-8, the supply step at light load, belongs to the slope boost and is not built
      - A virtual environment in build/venv first on the path of everything the Makefile runs;
        .ci/run installs make, patch and python3-venv; HOME defaults to build/home.
      - .ci/run in a fresh clone with an empty HOME
-     - make test passed in a clean clone as root and as another user with an empty HOME.
+     - make test passed in a clean clone as root and as another user with an empty HOME. .ci/run
+       in a fresh clone as root with an empty HOME: exit 0 in 14 min 32 s.
    * - R6-7
      - Layout pictures, runs/mim_coupling and several datasheet figures came from earlier designs.
      - minor
