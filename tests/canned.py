@@ -36,3 +36,26 @@ def replace_line(number, change):
         lines[number] = change(lines[number])
         return "\n".join(lines) + "\n"
     return changed
+
+
+def model_alone_deck(osdi, parameters, load_ohms, analysis, title="model alone"):
+    """A deck of the compiled model alone with the given parameters, en rising at 1 us and vout on a
+    resistor; analysis holds the control lines from the transient to the figures."""
+    card = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    lines = [
+        title,
+        f".model ldo_probe ldo {card}",
+        "vsupply vin 0 1.8",
+        "vreference vref 0 0.9",
+        "ven en 0 pwl(0 0 1u 0 1.001u 1.8)",
+        "vmode mode 0 1.8",
+        f"rload vout 0 {load_ohms}",
+        "nregulator vin 0 vref en mode vout ldo_probe",
+        ".control",
+        f"pre_osdi {osdi}",
+        *analysis,
+        "echo end_of_figures = 1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

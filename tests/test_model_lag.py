@@ -8,7 +8,7 @@ import pytest
 from model import bench, fit
 from sizing import ngspice
 
-from canned import canned_corner, canned_ngspice, replace_line
+from canned import canned_corner, canned_ngspice, model_alone_deck, replace_line
 
 CASES = Path(__file__).parent / "cases" / "model"
 
@@ -192,33 +192,11 @@ def test_model_uses_no_event_functions():
         assert name not in code
 
 
-@pytest.fixture(scope="module")
-def compiled_model(tmp_path_factory):
-    return bench.compile_model(tmp_path_factory.mktemp("osdi"))
-
-
 def model_run(osdi, folder, parameters, load_ohms, stop, measures):
     """The model alone from en rising at 1 us, with vout on a resistor, and the figures that measures print."""
-    card = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    lines = [
-        "model alone",
-        f".model ldo_probe ldo {card}",
-        "vsupply vin 0 1.8",
-        "vreference vref 0 0.9",
-        "ven en 0 pwl(0 0 1u 0 1.001u 1.8)",
-        "vmode mode 0 1.8",
-        f"rload vout 0 {load_ohms}",
-        "nregulator vin 0 vref en mode vout ldo_probe",
-        ".control",
-        f"pre_osdi {osdi}",
-        f"tran 5n {stop}",
-        "meas tran en_rise when v(en)=0.9 rise=1",
-        *measures,
-        "echo end_of_figures = 1",
-        ".endc",
-        ".end",
-    ]
-    returncode, output = ngspice.run("\n".join(lines) + "\n", folder)
+    deck = model_alone_deck(osdi, parameters, load_ohms,
+                            [f"tran 5n {stop}", "meas tran en_rise when v(en)=0.9 rise=1", *measures])
+    returncode, output = ngspice.run(deck, folder)
     return output, returncode
 
 

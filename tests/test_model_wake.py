@@ -7,7 +7,7 @@ import pytest
 
 from model import bench, fit
 
-from canned import replace_line
+from canned import model_alone_deck, replace_line
 
 CASES = Path(__file__).parent / "cases" / "model"
 
@@ -227,33 +227,12 @@ def test_boost_deck_steps_the_level_up_and_back_and_writes_what_the_fit_reads():
 
 # the model's level switch and its kick
 
-@pytest.fixture(scope="module")
-def compiled_model(tmp_path_factory):
-    return bench.compile_model(tmp_path_factory.mktemp("osdi"))
-
-
 def gate_after_boost(osdi, folder, parameters):
     """The model's gate 3 us after en rises, with the output held near gnd; the gate falls by some 0.3 V,
     so that the pass device stays off and only the boost and the amplifier's tail move the gate."""
-    card = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    lines = [
-        "model's boost",
-        f".model ldo_probe ldo {card}",
-        "vsupply vin 0 1.8",
-        "vreference vref 0 0.9",
-        "ven en 0 pwl(0 0 1u 0 1.001u 1.8)",
-        "vmode mode 0 1.8",
-        "rload vout 0 10",
-        "nregulator vin 0 vref en mode vout ldo_probe",
-        ".control",
-        f"pre_osdi {osdi}",
-        "tran 1n 5u",
-        "meas tran gate_volts find v(nregulator#gate) at=4u",
-        "echo end_of_figures = 1",
-        ".endc",
-        ".end",
-    ]
-    returncode, output = bench.ngspice.run("\n".join(lines) + "\n", folder)
+    deck = model_alone_deck(osdi, parameters, 10, ["tran 1n 5u", "meas tran gate_volts find v(nregulator#gate) at=4u"],
+                            title="model's boost")
+    returncode, output = bench.ngspice.run(deck, folder)
     return bench.ngspice.read_figures(output, returncode, ["gate_volts"])["gate_volts"]
 
 

@@ -53,12 +53,12 @@ def pass_current(drive, source_drain):
     return PASS["k"] * (forward**2 - reverse**2)
 
 
-def write_pairs(path, scale, *vectors):
+def write_pairs(path, scale, *vectors, fmt="%.8e"):
     """Columns as ngspice's wrdata writes them: the scale before every vector."""
     columns = []
     for vector in vectors:
         columns += [scale, vector]
-    np.savetxt(path, np.column_stack(columns), fmt="%.8e")
+    np.savetxt(path, np.column_stack(columns), fmt=fmt)
 
 
 def write_log(path, figures):

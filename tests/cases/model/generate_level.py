@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+import generate
+
 HERE = Path(__file__).resolve().parent
 
 # the boost's level switch: its current, release, threshold and width, the level node's capacitance,
@@ -28,11 +30,7 @@ TURN_ON = 2.04e-6
 
 
 def write_pairs(path, scale, *vectors):
-    """Columns as ngspice's wrdata writes them: the scale before every vector."""
-    columns = []
-    for vector in vectors:
-        columns += [scale, vector]
-    np.savetxt(path, np.column_stack(columns), fmt="%.10e")
+    generate.write_pairs(path, scale, *vectors, fmt="%.10e")
 
 
 def lagged_crossing(crossed, delay):
