@@ -202,7 +202,10 @@ configurations: signoff/ldo.toml (kind models, the whole regulator with the lock
 signoff/ldo.limits.toml and the project's own rows, the drawn cells extracted), and
 signoff/ldo_error_amp.toml and signoff/ldo_mode_mirror.toml (kind analog, one drawn cell each, with
 DRC, LVS and its block rows). Its last line is the verdict, and only SIGNOFF PASS is signed off.
-While signoff/pending has rows, the verdict of signoff/ldo.toml is at best SIGNOFF OPEN.
+While signoff/pending has rows, the verdict of signoff/ldo.toml is at best SIGNOFF OPEN. Its
+rows without a colon name the parts of the plan not built yet (the slope boost, the line_step
+bench, the pass array's layout and their planted faults); the sign-off reads them as the project's
+own and judges nothing by them.
 
 Four faults are planted by the sign-off in a copy of the project. In signoff/ldo.toml the bias's
 start-up injector is gated from gnd (tests/faults/bias_injector_grounded.patch) and the gate boost's
