@@ -2,12 +2,12 @@ kinstart-ldo datasheet
 ======================
 
 kinstart-ldo is a dual-mode on-chip LDO for SKY130 that makes a 1.2 V always-on supply from 1.6 to
-1.95 V, over -40 to 85 C, into 1 nF of MIM decoupling. It wakes within 5 us of its enable pin. The
-mode pin selects low power for loads of 0 to 0.5 mA, where the regulator draws about 22 uA, or high
-speed for 0.5 to 2 mA, where the loop is fast enough for 1 us load steps. The enable pin serves
-duty-cycled use. The amplifier, the tail, the pass device and the compensation were sized together by
-the adaptive genetic algorithm in sizing/, which runs ngspice on the whole loop at five corners in
-both modes.
+1.95 V, over -40 to 85 C, into 1 nF of MIM decoupling. In high speed into 600 ohm it wakes within
+5 us of its enable pin. The mode pin selects low power for loads of 0 to 0.5 mA, where the regulator
+draws about 22 uA, or high speed for 0.5 to 2 mA, where the loop is fast enough for 1 us load steps.
+The enable pin serves duty-cycled use. The amplifier, the tail, the pass device and the compensation
+were sized together by the adaptive genetic algorithm in sizing/, which runs ngspice on the whole
+loop at five corners in both modes.
 
 Design
 ------
@@ -100,8 +100,8 @@ Mode change                 mode falls while the load is still 0.5 mA or more, a
 
 The mode rule lets high speed run below 0.5 mA between a mode rise and the load's rise, so its
 phase margin is held from 0.1 mA by a row of the project's own. High speed at no load is printed by
-the stability bench and relied on by nothing. Load steps inside low power must be slower than 1 us
-(see Not met).
+the stability bench and relied on by nothing. A load step inside low power takes the output outside
+1.15 to 1.25 V, with 1 us edges and with much slower edges too (see Not met).
 
 Electrical characteristics
 --------------------------
@@ -154,7 +154,9 @@ Lowest output, low-power load steps (V)    0.5 mA steps, 1 us edges    1.009   1
 Highest output, low-power load steps (V)   0.5 mA steps, 1 us edges    1.323   1.345   1.352   1.25 max (own), lp_step
                                                                                                not met
 Shutdown leakage at 85 C (uA)              en low, output floating     0.005   0.006   0.010   2 max, stretch  shutdown
-                                           and held at 0 V, worse
+                                           and held at 0 V, worse,
+                                           read 150 to 200 us after
+                                           the supply ramp
 =========================================  ==========================  ======  ======  ======  ==============  ===============
 
 Typ is the tt reading, Min and Max the lowest and highest over the corners (and samples where the
@@ -165,6 +167,12 @@ current at 2 mA is printed and held by no row. High speed at no load read 29 to 
 and is relied on by nothing. The margins include the extraction's spurious 0.76 pF of metal4 over metal3
 between gate and vout inside the MIM array; without it they are 0.7 to 1.0 degrees lower
 (runs/mim_coupling).
+
+The wake-up row is a wake in high speed into 600 ohm. A wake in low power with no load can take the
+output above 1.25 V and takes much longer than 5 us to settle. While the gate boost's level node,
+which nothing drives while en is low, settles after a power-up with en held low, the shutdown current
+first rises above the stretch's 2 uA at ff_hot and then settles higher than the row's reading, so
+the stretch is missed in that case.
 
 The two drawn cells are also signed off alone, on their extracted layouts, in the runs
 ``signoff run signoff/ldo_error_amp.toml`` and ``signoff run signoff/ldo_mode_mirror.toml``.
@@ -367,9 +375,14 @@ cycle for cycle. The high-speed set has no failure at any corner.
 Not met
 -------
 
-The following stand open in signoff/pending, each with its figure.
+The following stand open in signoff/pending.
 
 - Low-power load steps with 1 us edges (lp_step, the project's rows): the output falls to 1.009 V
   and rises to 1.352 V at ff_hot (1.023 and 1.345 V at tt, 1.044 and 1.323 V at ss_cold). The tail's
   copy at 1/118 gives only a few uA at these loads, and the gate boost helps only the falling step.
-  The same step inside the duty record's low-power set fails its cycles (see above).
+  Steps with much slower edges take the output outside 1.15 to 1.25 V too, for the same reason, and
+  no bench of the project runs them yet. The same step inside the duty record's low-power set fails
+  its cycles (see above).
+- Shutdown current after a power-up with en held low (the stretch): it rises above 2 uA at ff_hot
+  while the gate boost's level node settles (see Electrical characteristics). No bench reads it yet,
+  so this row has no figure.

@@ -1,11 +1,11 @@
 # kinstart-ldo
 
 kinstart-ldo is a dual-mode on-chip LDO on SKY130 that makes the 1.2 V always-on supply of a
-power-management chip from 1.6 to 1.95 V, over -40 to 85 C, into 1 nF of MIM decoupling. It wakes
-within 5 us of its enable. The mode pin selects low power for loads of 0 to 0.5 mA or high speed for
-0.5 to 2 mA, and the enable pin serves duty-cycled use. The amplifier, the pass device and the
-compensation are sized together by an adaptive genetic algorithm that runs ngspice on the whole loop
-at five corners in both modes (`sizing/`).
+power-management chip from 1.6 to 1.95 V, over -40 to 85 C, into 1 nF of MIM decoupling. In high
+speed into 600 ohm it wakes within 5 us of its enable. The mode pin selects low power for loads of 0
+to 0.5 mA or high speed for 0.5 to 2 mA, and the enable pin serves duty-cycled use. The amplifier,
+the pass device and the compensation are sized together by an adaptive genetic algorithm that runs
+ngspice on the whole loop at five corners in both modes (`sizing/`).
 
 The regulator is a PMOS-pass LDO with a two-stage Miller loop. The first stage is an nfet_01v8_lvt
 pair with a PMOS mirror load, the second stage is the pass device, and the Miller capacitor runs from
@@ -57,8 +57,9 @@ the fitted model's parameters.
 
 The mode pin falls while the load is still 0.5 mA or more, and rises before the load exceeds
 0.5 mA. High speed may therefore run below 0.5 mA for a while, and its margin is held from 0.1 mA.
-High speed at no load is reported by the stability bench and relied on by nothing. Load steps inside
-low power must be slower than 1 us (see Not met).
+High speed at no load is reported by the stability bench and relied on by nothing. A load step inside
+low power takes the output outside 1.15 to 1.25 V, with 1 us edges and with much slower edges too
+(see Not met).
 
 ## Blocks
 
@@ -140,7 +141,7 @@ samples at each corner.
 | Gate boost's current in regulation, mismatch (nA) | regulation | 10 max, own row | 0.003 | 0.000 | 0.32 |
 | Lowest output, 0.5 mA load steps in low power (V) | lp_step | 1.15 min, own row | 1.023 | 1.044 | 1.009 |
 | Highest output, 0.5 mA load steps in low power (V) | lp_step | 1.25 max, own row | 1.345 | 1.323 | 1.352 |
-| Shutdown leakage at 85 C, worse of output floating and held at 0 V (uA), stretch | shutdown | 2 max | 0.006 | 0.005 | 0.010 |
+| Shutdown leakage at 85 C, worse of output floating and held at 0 V, read 150 to 200 us after the supply ramp (uA), stretch | shutdown | 2 max | 0.006 | 0.005 | 0.010 |
 | Model's undershoot against the transistors' (%) | model | 20 max | 3.23 | 4.94 | 0.28 |
 | Model's wake-up against the transistors' (%) | model | 15 max, own row | 3.24 | 0.90 | 3.21 |
 | Model's undershoot, 0.5 to 2 mA in 1 us (mV) | model | 180 max, own row | 32.40 | 25.90 | 36.35 |
@@ -155,6 +156,12 @@ they are 0.7 to 1.0 degrees lower (runs/mim_coupling). The quiescent bench also 
 at 2 mA, 60.6 uA at tt, which no row holds; the short_circuit bench prints the supply's peak after
 the short, 124.5 to 175.5 mA for under 0.4 us, while the limiter pulls up a gate that the output's fall
 has coupled down through Cc.
+
+The wake-up row is a wake in high speed into 600 ohm. A wake in low power with no load can take the
+output above 1.25 V and takes much longer than 5 us to settle. While the gate boost's level node,
+which nothing drives while en is low, settles after a power-up with en held low, the shutdown current
+first rises above the stretch's 2 uA at ff_hot and then settles higher than the row's reading, so
+the stretch is missed in that case.
 
 The drawn cells are also signed off alone, each in a configuration of kind analog with DRC (the
 kit's KLayout deck and Magic's full rules), LVS and rows on the block loaded by its next stage, in
@@ -173,7 +180,9 @@ Outside CI, every bench was also run once at six crossings of the specification'
 Not met: the low-power load steps (lp_step, rows of the project's own), because a 0.5 mA step with
 1 us edges inside low power moves the output by 0.15 to 0.2 V before the tail can slew the gate; the
 gate boost helps the falling output but not the rising one, and the slope path that the plan gives
-this case is the next step. Both rows stand in signoff/pending.
+this case is the next step. Steps with much slower edges take the output outside 1.15 to 1.25 V too,
+for the same reason, and no bench of the project runs them yet. Both rows stand in signoff/pending,
+as does the shutdown stretch after a power-up with en held low.
 
 ## Model
 
@@ -204,8 +213,9 @@ signoff/ldo_error_amp.toml and signoff/ldo_mode_mirror.toml (kind analog, one dr
 DRC, LVS and its block rows). Its last line is the verdict, and only SIGNOFF PASS is signed off.
 While signoff/pending has rows, the verdict of signoff/ldo.toml is at best SIGNOFF OPEN. Its
 rows without a colon name the parts of the plan not built yet (the slope boost, the line_step
-bench, the pass array's layout and their planted faults); the sign-off reads them as the project's
-own and judges nothing by them.
+bench, the pass array's layout and their planted faults) and the shutdown current after a power-up
+with en held low, which no bench reads yet; the sign-off reads them as the project's own and judges
+nothing by them.
 
 Four faults are planted by the sign-off in a copy of the project. In signoff/ldo.toml the bias's
 start-up injector is gated from gnd (tests/faults/bias_injector_grounded.patch) and the gate boost's
